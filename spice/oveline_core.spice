@@ -1,0 +1,42 @@
+* Oveline core: two gain stages with their coils, the output buffer, the bias and the
+* offset loop, open between ctl_o and ctl_i.
+.subckt oveline_core vdd vss inp inn outp outn ctl_o ctl_i
+
+* BIAS
+xbias vdd vss vbn vbp vref bias_cgm
+
+* GAIN STAGES
+xs1 vdd vss inp inn o1p o1n l1p l1n vbn vbp gain_stage
+xs2 vdd vss o1p o1n o2p o2n l2p l2n vbn vbp gain_stage
+
+* OUTPUT BUFFER
+xbuf vdd vss o2p o2n outp outn vbn out_buffer
+
+* COILS
+* L = R^2 C / 3.1 with R = 471 ohm and C = 97 fF (stage 1), 78 fF (stage 2), both read
+* from the node admittance at tt. Stage 2's C includes the follower's bootstrapped input.
+xl1p vdd l1p coil l=6.9n
+xl1n vdd l1n coil l=6.9n
+xl2p vdd l2p coil l=5.6n
+xl2n vdd l2n coil l=5.6n
+
+* OFFSET LOOP
+xint vdd vss outp outn ctl_o vbp offset_integrator
+xaux vss ctl_i vref o1p o1n vbn offset_aux
+
+* WIRE LOADS
+* Estimates for the routes until the core is drawn: 10 fF stage to stage, 20 fF out to the
+* coils beside the core, 15 fF to the output pins, 5 fF on the loop lines.
+cw1p o1p vss 10f
+cw1n o1n vss 10f
+cw2p o2p vss 10f
+cw2n o2n vss 10f
+cwl1p l1p vss 20f
+cwl1n l1n vss 20f
+cwl2p l2p vss 20f
+cwl2n l2n vss 20f
+cwop outp vss 15f
+cwon outn vss 15f
+cwco ctl_o vss 5f
+cwci ctl_i vss 5f
+.ends oveline_core
