@@ -70,6 +70,7 @@ let delay100_ps = delay100*1e12
 echo "bw_ghz = $&bw_ghz"
 echo "gd_var_pct = $&gd_var_pct"
 echo "delay100_ps = $&delay100_ps"
+wrdata ac_curve.txt gain delay
 
 * HIGH-PASS CORNER
 ac dec 50 10 10e6

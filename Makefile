@@ -1,0 +1,48 @@
+# Oveline build, benches and tests
+CELLS := gain_stage out_buffer bias_cgm offset_integrator offset_aux
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/oveline.toml
+SIM := build/signoff/oveline.sim
+
+.PHONY: all netlist ac thd pam4 plots test signoff pattern budget setup clean
+all: plots
+
+# SET-UP
+setup:
+	@command -v gnuplot >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
+	@mkdir -p $(HOME)/.xschem
+
+# NETLISTS
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch | setup
+	@mkdir -p build/netlist
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
+	@test -s $@
+
+# MAIN BENCHES AT TYPICAL
+ac thd pam4: netlist
+	signoff sim $(CONFIG) $@ --corner tt
+
+plots: setup ac thd pam4
+	gnuplot -e "run='$(SIM).ac/spec/ac/tt'" plots/ac.gp
+	gnuplot -e "run='$(SIM).pam4/spec/pam4/tt'" plots/pam4.gp
+
+# SIGN-OFF AND TESTS
+signoff: netlist
+	signoff run $(CONFIG)
+
+test:
+	tclsh tests/all.tcl
+
+budget:
+	tclsh budget/budget.tcl
+
+# GENERATED PATTERN
+pattern:
+	tclsh benches/pam4_pattern.tcl
+
+clean:
+	rm -rf build

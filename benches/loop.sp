@@ -1,0 +1,32 @@
+* Oveline loop: offset-loop gain and phase margin, broken between ctl_o and ctl_i
+.include ../spice/coil.spice
+.include ../spice/oveline_core.spice
+
+* SUPPLY AND SOURCE
+vdd vdd 0 {vdd}
+vcm cm 0 1.2
+rsp cm inp 50
+rsn cm inn 50
+
+* DUT, LOAD AND LOOP BREAK
+* The series source keeps the loop closed at DC and injects at the high-impedance gate side,
+* so the loop gain is -v(ctl_o)/v(ctl_i).
+xdut vdd 0 inp inn outp outn ctl_o ctl_i oveline_core
+vinj ctl_i ctl_o dc 0 ac 1
+clp outp 0 150f
+cln outn 0 150f
+
+.control
+save ctl_o ctl_i
+ac dec 50 10 100e6
+let loopgain = -v(ctl_o)/v(ctl_i)
+let magnitude = db(loopgain)
+let phase = 180*cph(loopgain)/pi
+meas ac ugf when magnitude=0 fall=1
+meas ac phase_ugf find phase at=ugf
+let pm_deg = 180 + phase_ugf
+let ugf_khz = ugf/1e3
+echo "pm_deg = $&pm_deg"
+echo "ugf_khz = $&ugf_khz"
+.endc
+.end
