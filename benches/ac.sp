@@ -25,6 +25,7 @@ save all @m.xdut.xcore.xs1.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xs1.xm
 + @m.xdut.xcore.xs1.xm8.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xs2.xm8.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xcore.xs2.xm8.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xint.xm1.msky130_fd_pr__pfet_01v8[vth]
 op
 
 * OPERATING POINT
@@ -41,6 +42,11 @@ let bleed1_margin_v = v(vdd) - v(xdut.xcore.o1p) - abs(@m.xdut.xcore.xs1.xm8.msk
 let bleed2_margin_v = v(vdd) - v(xdut.xcore.o2p) - abs(@m.xdut.xcore.xs2.xm8.msky130_fd_pr__pfet_01v8[vdsat])
 let out_cm_v = (v(outp) + v(outn)) / 2
 let sink_margin_v = v(outp) - @m.xdut.xcore.xbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+* The OTA tail is a stack of eight unit pfets. Its saturation edge is taken as the top
+* device's overdrive, so the margin is how far the OTA inputs can still rise.
+let ota_tail_vsd = v(vdd) - v(xdut.xcore.xint.tail)
+let ota_tail_vov = v(vdd) - v(xdut.xcore.vbp) - abs(@m.xdut.xcore.xint.xm1.msky130_fd_pr__pfet_01v8[vth])
+let ota_margin_v = ota_tail_vsd - ota_tail_vov
 echo "vr1_v = $&vr1_v"
 echo "vr2_v = $&vr2_v"
 echo "drop1_v = $&drop1_v"
@@ -51,6 +57,7 @@ echo "bleed1_margin_v = $&bleed1_margin_v"
 echo "bleed2_margin_v = $&bleed2_margin_v"
 echo "out_cm_v = $&out_cm_v"
 echo "sink_margin_v = $&sink_margin_v"
+echo "ota_margin_v = $&ota_margin_v"
 
 * GAIN, BANDWIDTH AND GROUP DELAY
 ac dec 200 1e7 20e9

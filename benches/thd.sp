@@ -19,10 +19,14 @@ clp outp 0 150f
 cln outn 0 150f
 
 .control
-save outp outn
+save outp outn xdut.xcore.o2p xdut.xcore.o2n vdd
++ @m.xdut.xcore.xs2.xm7.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xs2.xm8.msky130_fd_pr__pfet_01v8[vdsat]
 let drive = 0.02
 let count = 0
 let swing = 0
+op
+let bleed_vdsat = max(abs(@m.xdut.xcore.xs2.xm7.msky130_fd_pr__pfet_01v8[vdsat]), abs(@m.xdut.xcore.xs2.xm8.msky130_fd_pr__pfet_01v8[vdsat]))
+set bleed_vdsat = "$&bleed_vdsat"
 
 * DRIVE ITERATION
 * Eight periods, the last four analysed on a 64-point grid. The drive is scaled by the
@@ -47,5 +51,15 @@ while count < 8
 end
 
 wrdata thd_wave.txt od
+
+* BLEED AT THE PEAK
+* Stage 2's bleed Vds at the positive output peak, less its DC Vdsat.
+let bleed_vds = vecmin(v(vdd) - v(xdut.xcore.o2p))
+let bleed_vds_n = vecmin(v(vdd) - v(xdut.xcore.o2n))
+if bleed_vds_n < bleed_vds
+  let bleed_vds = bleed_vds_n
+end
+let bleed_peak_margin_mv = 1e3*(bleed_vds - $bleed_vdsat)
+echo "bleed_peak_margin_mv = $&bleed_peak_margin_mv"
 .endc
 .end

@@ -7,4 +7,4 @@ set xrange [0:1000]
 set grid
 set key off
 t0 = 21e-9
-plot run."/pam4_wave.txt" using ($1 > t0 ? fmod($1 - t0, 1e-9)*1e12 : 1/0):($2*1e3) with dots lc rgb "#1f4e9a"
+plot run."/pam4_wave.txt" using ($1 > t0 ? (($1 - t0) - 1e-9*floor(($1 - t0)/1e-9))*1e12 : 1/0):($2*1e3) with points pt 7 ps 0.25 lc rgb "#1f4e9a"
