@@ -11,13 +11,12 @@ all: plots
 # SET-UP
 setup:
 	@command -v gnuplot >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
-	@mkdir -p $(HOME)/.xschem
 
 # NETLISTS
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch | setup
-	@mkdir -p build/netlist
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@test -s $@

@@ -1,11 +1,8 @@
+source [file join [file dirname [info script]] wave.tcl]
+
 # Ratio of level mismatch after IEEE 802.3 Annex 120D, 120D.3.1.2.
 
 namespace eval rlm {}
-
-proc rlm::finite {value} {
-    expr {[string is double -strict $value]
-          && ![catch {expr {$value*0.0 == 0.0}} ok] && $ok}
-}
 
 # Groups samples by transmitted symbol (0..3, lowest level first).
 # Returns a dict: means, sigmas (population), counts, each a list for symbols 0..3, and mean.
@@ -18,7 +15,7 @@ proc rlm::levels {symbols samples} {
         if {$symbol ni {0 1 2 3}} {
             error "rlm: symbol \"$symbol\" is not 0..3"
         }
-        if {![finite $sample]} {
+        if {![wave::finite $sample]} {
             error "rlm: sample is not a finite number: \"$sample\""
         }
         lset groups $symbol [concat [lindex $groups $symbol] [list $sample]]
@@ -58,7 +55,7 @@ proc rlm::ratio {means} {
         error "rlm: expected 4 levels, got [llength $means]"
     }
     foreach v $means {
-        if {![finite $v]} {
+        if {![wave::finite $v]} {
             error "rlm: level is not a finite number: \"$v\""
         }
     }

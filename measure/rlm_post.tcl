@@ -14,51 +14,6 @@ proc rlm_post::read_text {path what} {
     return $text
 }
 
-proc rlm_post::read_wave {path} {
-    set times {}
-    set values {}
-    set line_number 0
-    foreach line [split [read_text $path waveform] \n] {
-        incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {$line_number == 1 && [string tolower [lindex $fields 0]] eq "time"} {
-            continue
-        }
-        foreach field $fields {
-            if {![rlm::finite $field]} {
-                error "rlm_post: $path:$line_number: not a number: \"$field\""
-            }
-        }
-        switch -- [llength $fields] {
-            2 {
-                lassign $fields t v
-            }
-            4 {
-                lassign $fields t positive t_again negative
-                if {$t != $t_again} {
-                    error "rlm_post: $path:$line_number: time columns differ"
-                }
-                set v [expr {$positive - $negative}]
-            }
-            default {
-                error "rlm_post: $path:$line_number: expected 2 or 4 columns, got [llength $fields]"
-            }
-        }
-        if {[llength $times] > 0 && $t < [lindex $times end]} {
-            error "rlm_post: $path:$line_number: time goes backwards"
-        }
-        lappend times $t
-        lappend values $v
-    }
-    if {[llength $times] < 2} {
-        error "rlm_post: $path: fewer than 2 points"
-    }
-    list $times $values
-}
-
 # Header lines "# key value" (ui, t0, preamble, count required), then one symbol a line.
 proc rlm_post::read_symbols {path} {
     set header [dict create]
@@ -74,7 +29,7 @@ proc rlm_post::read_symbols {path} {
             set fields [regexp -all -inline {\S+} [string range $line 1 end]]
             if {[llength $fields] == 2 && [lindex $fields 0] in {ui t0 preamble count}} {
                 lassign $fields key value
-                if {![rlm::finite $value]} {
+                if {![wave::finite $value]} {
                     error "rlm_post: $path:$line_number: $key is not a number: \"$value\""
                 }
                 dict set header $key $value
@@ -103,7 +58,10 @@ proc rlm_post::read_symbols {path} {
 
 proc rlm_post::run {wave_path symbol_path} {
     lassign [read_symbols $symbol_path] header symbols
-    lassign [read_wave $wave_path] times values
+    lassign [wave::read $wave_path rlm_post] times values
+    if {[llength $times] < 2} {
+        error "rlm_post: $wave_path: fewer than 2 points"
+    }
     lassign [rlm::sample_symbols $times $values $symbols \
                  [dict get $header t0] [dict get $header ui]] delay samples opening
     set result [rlm::summary $symbols $samples]

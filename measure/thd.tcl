@@ -1,11 +1,8 @@
+source [file join [file dirname [info script]] wave.tcl]
+
 namespace eval thd {
     variable pi [expr {acos(-1.0)}]
     variable harmonics {2 3 4 5 6 7 8 9}
-}
-
-proc thd::finite {value} {
-    expr {[string is double -strict $value]
-          && ![catch {expr {$value*0.0 == 0.0}} ok] && $ok}
 }
 
 # Amplitude and cosine phase of DFT bin k, scaled so that a cos(k x + p) gives {a p}.
@@ -41,7 +38,7 @@ proc thd::analyse {samples periods} {
         error "thd: $count samples over $periods periods cannot resolve harmonic $top"
     }
     foreach x $samples {
-        if {![finite $x]} {
+        if {![wave::finite $x]} {
             error "thd: sample is not a finite number: \"$x\""
         }
     }

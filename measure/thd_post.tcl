@@ -10,56 +10,11 @@ namespace eval thd_post {
     variable points_per_period 64
 }
 
-proc thd_post::read_wave {path} {
-    if {[catch {open $path r} channel]} {
-        error "thd_post: cannot read waveform: $channel"
-    }
-    set text [read $channel]
-    close $channel
-
-    set times {}
-    set values {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {$line_number == 1 && [string tolower [lindex $fields 0]] eq "time"} {
-            continue
-        }
-        foreach field $fields {
-            if {![thd::finite $field]} {
-                error "thd_post: $path:$line_number: not a number: \"$field\""
-            }
-        }
-        switch -- [llength $fields] {
-            2 {
-                lassign $fields t v
-            }
-            4 {
-                lassign $fields t positive t_again negative
-                if {$t != $t_again} {
-                    error "thd_post: $path:$line_number: time columns differ"
-                }
-                set v [expr {$positive - $negative}]
-            }
-            default {
-                error "thd_post: $path:$line_number: expected 2 or 4 columns, got [llength $fields]"
-            }
-        }
-        lappend times $t
-        lappend values $v
-    }
-    list $times $values
-}
-
 proc thd_post::run {path} {
     variable f0
     variable periods
     variable points_per_period
-    lassign [read_wave $path] times values
+    lassign [wave::read $path thd_post] times values
     set expected [expr {$periods*$points_per_period}]
     if {[llength $values] != $expected} {
         error "thd_post: $path: [llength $values] points, expected $expected"
