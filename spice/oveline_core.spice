@@ -13,12 +13,13 @@ xs2 vdd vss o1p o1n o2p o2n l2p l2n vbn vbp gain_stage
 xbuf vdd vss o2p o2n outp outn vbn out_buffer
 
 * COILS
-* L = R^2 C / 3.1 with R = 471 ohm and C = 97 fF (stage 1), 78 fF (stage 2), both read
-* from the node admittance at tt. Stage 2's C includes the follower's bootstrapped input.
-xl1p vdd l1p coil l=6.9n
-xl1n vdd l1n coil l=6.9n
-xl2p vdd l2p coil l=5.6n
-xl2n vdd l2n coil l=5.6n
+* L = R^2 C / 3.1 with R = 478 ohm and C = 95.6 fF (stage 1), 68.9 fF (stage 2), read from
+* the node admittance at 200 MHz at tt with the coils shorted. Stage 2's C includes the
+* follower's bootstrapped input.
+xl1p vdd l1p coil l=7.0n
+xl1n vdd l1n coil l=7.0n
+xl2p vdd l2p coil l=5.1n
+xl2n vdd l2n coil l=5.1n
 
 * OFFSET LOOP
 xint vdd vss outp outn ctl_o vbp offset_integrator
