@@ -34,14 +34,14 @@ the fix and the test or run that covers it. Status is that of the first-cut sche
      - Serious
      - Pair at L = 0.25 µm, gain on RL || ro with the aux drains and the follower.
      - Row gain at every corner.
-     - 14.59 dB at tt. Open at ss_cold (15.72 dB).
+     - 14.58 dB at tt. Open at ss_cold (15.71 dB).
    * - 4
      - Buffer output common mode 0.25 V below plan, sink out of saturation on negative
        peaks.
      - Serious
      - Follower longer than minimum (now L = 0.35 µm), stage-2 output raised by the bleed.
      - Row sink_headroom from the ac bench; row thd.
-     - Open at ss_hot (0.104 V against 0.2 V).
+     - Open at ss_hot (0.105 V against 0.2 V).
    * - 5
      - A pfet_01v8 OTA pair has its input ceiling near 0.5 V at 1.62 V.
      - Serious
@@ -78,13 +78,13 @@ the fix and the test or run that covers it. Status is that of the first-cut sche
      - Medium
      - OTA gain above 200 with its mirror balancing near vref.
      - offset bench prints ctl and vref; row offset.
-     - Met. 6.09 mV at 3 sigma.
+     - Met. 6.09 mV, mean + 3 sigma.
    * - 11
      - High-pass delay at ff_cold takes 5 to 8% of the delay row.
      - Minor
      - Corner at most 100 kHz at every corner.
      - Rows hpf and gd_var.
-     - Met. 73.8 kHz at ff_cold.
+     - Met. 73.7 kHz at ff_cold.
    * - 12
      - Aux current left out of stage 1's drop.
      - Minor
@@ -96,7 +96,7 @@ the fix and the test or run that covers it. Status is that of the first-cut sche
      - Minor
      - Restated with signs.
      - Row gd_var at every corner.
-     - Met. 2.72% worst.
+     - Met. 2.66% worst.
    * - 14
      - The bleed leaves saturation at stage 2's positive peak, since its Vdsat is fixed by
        vbp. THD at ss_cold loses the margin that the HD3 budget counted on.
@@ -104,7 +104,7 @@ the fix and the test or run that covers it. Status is that of the first-cut sche
      - Bleed cut from 0.3 to 0.2 mA a side, which restored -50 dBc at tt. A bleed that
        follows the load drop is still to come.
      - Row bleed_peak from the thd bench at every corner.
-     - Open. +31.6 mV at tt, -16.1 mV at ss_cold, -7.9 mV at ss_hot.
+     - Open. +30.9 mV at tt, -16.5 mV at ss_cold, -8.5 mV at ss_hot.
    * - 15
      - No fixed bleed fraction gives stage 2 headroom at ss, 100 C, 1.62 V, low R.
      - Serious

@@ -32,16 +32,16 @@ is the one of the locked corners (tt, ss_cold, ss_hot, ff_cold) farthest toward 
 
 | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| gain at 10 MHz | 12.5 to 15.5 dB | 14.59 dB | 15.72 dB at ss_cold (missed) | schematic |
-| -3 dB bandwidth | at least 1.2 GHz | 2.67 GHz | 1.90 GHz at ss_hot | schematic |
-| group-delay variation, 0.1 to 1 GHz | at most 10% | 1.21% | 2.72% at ff_cold | schematic |
+| gain at 10 MHz | 12.5 to 15.5 dB | 14.58 dB | 15.71 dB at ss_cold (missed) | schematic |
+| -3 dB bandwidth | at least 1.2 GHz | 2.64 GHz | 1.89 GHz at ss_hot | schematic |
+| group-delay variation, 0.1 to 1 GHz | at most 10% | 1.16% | 2.66% at ff_cold | schematic |
 | THD at 400 mVppd, 250 MHz | at most -40 dBc | -50.3 dBc | -39.6 dBc at ss_hot (missed) | schematic |
 | PAM4 RLM, 200 symbols at 2 GBd | at least 0.95 (tt), 0.92 | 0.989 | 0.959 at ss_hot | schematic |
 | PAM4 outer-level spread | 392 to 408 mV | 399.8 mV | 399.5 mV at ss_hot | schematic |
 | output offset, mean + 3 sigma, 30 samples | at most 20 mV | 6.09 mV | (tt only) | schematic |
 | power at 1.8 V | at most 30 mW | 12.33 mW | (tt only) | schematic |
-| high-pass corner | at most 1000 kHz | 52.5 kHz | 73.8 kHz at ff_cold | schematic |
-| offset-loop phase margin | at least 60 degrees | 85.2 | 84.5 at ff_cold | schematic |
+| high-pass corner | at most 1000 kHz | 52.4 kHz | 73.7 kHz at ff_cold | schematic |
+| offset-loop phase margin | at least 60 degrees | 85.2 | 84.6 at ff_cold | schematic |
 | bias after a supply ramp, over its DC value | 0.95 to 1.05 | 1.000 | 1.000 | schematic |
 | bias current after the ramp | at least 1 uA | 25.0 uA | 15.5 uA at ss_cold | schematic |
 | start-up leg after the ramp | at most 1% | 0.0001% | 0.0004% at ff_cold | schematic |

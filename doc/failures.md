@@ -21,7 +21,7 @@ the schematic at tt unless a corner is named.
   stage-2 DC drop was 0.35 V and the positive peak takes 0.12 V of it, so the bleed left
   saturation on every positive peak.
 - **Fix (partial):** bleed cut to 0.2 mA (8 units). THD is now -50.3 dBc at tt and the bleed
-  keeps 32 mV at the peak. At ss_cold and ss_hot it still dips 16 mV and 8 mV below its
+  keeps 31 mV at the peak. At ss_cold and ss_hot it still dips 16 mV and 8 mV below its
   Vdsat; row bleed_peak keeps that visible and is open.
 
 ## vref line coupled stage 1 back onto itself
