@@ -37,30 +37,41 @@ proc budget::shape {m u} {
     cdiv [list 1.0 [expr {$u/$m}]] [list [expr {1.0 - $u*$u/$m}] $u]
 }
 
-# Bandwidth extension over 1/(2 pi R C). m = Inf gives the plain RC load.
-proc budget::extension {m} {
-    set target [expr {sqrt(0.5)}]
-    set low 0.0
+# First x above start where {*}magnitude x falls below target: a scan in 2% steps, then
+# bisection on a log scale. Fails with "no -3 dB point below <limit>" when nothing falls
+# below target up to stop.
+proc budget::first_below {magnitude target start stop limit} {
+    set low $start
     set high 0.0
-    for {set u 0.01} {$u < 100.0} {set u [expr {$u + 0.01}]} {
-        if {[cabs [shape $m $u]] < $target} {
-            set high $u
+    for {set x [expr {$start*1.02}]} {$x < $stop} {set x [expr {$x*1.02}]} {
+        if {[{*}$magnitude $x] < $target} {
+            set high $x
             break
         }
-        set low $u
+        set low $x
     }
     if {$high == 0.0} {
-        error "budget: no -3 dB point below 100 x 1/(R C) for m = $m"
+        error "budget: no -3 dB point below $limit"
     }
     for {set i 0} {$i < 60} {incr i} {
-        set mid [expr {0.5*($low + $high)}]
-        if {[cabs [shape $m $mid]] < $target} {
+        set mid [expr {sqrt($low*$high)}]
+        if {[{*}$magnitude $mid] < $target} {
             set high $mid
         } else {
             set low $mid
         }
     }
-    expr {0.5*($low + $high)}
+    expr {sqrt($low*$high)}
+}
+
+proc budget::shape_gain {m u} {
+    cabs [shape $m $u]
+}
+
+# Bandwidth extension over 1/(2 pi R C). m = Inf gives the plain RC load.
+proc budget::extension {m} {
+    first_below [list budget::shape_gain $m] [expr {sqrt(0.5)}] 0.01 100.0 \
+        "100 x 1/(R C) for m = $m"
 }
 
 # CHAINS
@@ -101,30 +112,14 @@ proc budget::delay {chain f} {
     expr {-atan2($im, $re)/(2.0*$pi*2.0*$df)}
 }
 
+proc budget::chain_gain {chain f} {
+    cabs [response $chain $f]
+}
+
 # -3 dB frequency against the gain at f_ref, first crossing going up.
 proc budget::bandwidth {chain {f_ref 1e7}} {
-    set target [expr {sqrt(0.5)*[cabs [response $chain $f_ref]]}]
-    set low $f_ref
-    set high 0.0
-    for {set f [expr {$f_ref*1.02}]} {$f < 1e12} {set f [expr {$f*1.02}]} {
-        if {[cabs [response $chain $f]] < $target} {
-            set high $f
-            break
-        }
-        set low $f
-    }
-    if {$high == 0.0} {
-        error "budget: no -3 dB point below 1 THz"
-    }
-    for {set i 0} {$i < 60} {incr i} {
-        set mid [expr {sqrt($low*$high)}]
-        if {[cabs [response $chain $mid]] < $target} {
-            set high $mid
-        } else {
-            set low $mid
-        }
-    }
-    expr {sqrt($low*$high)}
+    set target [expr {sqrt(0.5)*[chain_gain $chain $f_ref]}]
+    first_below [list budget::chain_gain $chain] $target $f_ref 1e12 "1 THz"
 }
 
 # Signed extreme of delay(f) - delay(f_low) over a log sweep, as a share of delay(f_low).
