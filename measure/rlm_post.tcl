@@ -5,21 +5,12 @@ source [file join [file dirname [info script]] rlm.tcl]
 
 namespace eval rlm_post {}
 
-proc rlm_post::read_text {path what} {
-    if {[catch {open $path r} channel]} {
-        error "rlm_post: cannot read $what: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Header lines "# key value" (ui, t0, preamble, count required), then one symbol a line.
 proc rlm_post::read_symbols {path} {
     set header [dict create]
     set symbols {}
     set line_number 0
-    foreach line [split [read_text $path "symbol list"] \n] {
+    foreach line [split [wave::read_text $path "symbol list" rlm_post] \n] {
         incr line_number
         set line [string trim $line]
         if {$line eq ""} {

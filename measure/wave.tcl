@@ -8,14 +8,19 @@ proc wave::finite {value} {
           && ![catch {expr {$value*0.0 == 0.0}} ok] && $ok}
 }
 
-# Returns {times values}. Errors start with the caller's name, who.
-proc wave::read {path who} {
+# Whole text of a file; the error names the caller, who, and the file's role, what.
+proc wave::read_text {path what who} {
     if {[catch {open $path r} channel]} {
-        error "$who: cannot read waveform: $channel"
+        error "$who: cannot read $what: $channel"
     }
     set text [::read $channel]
     close $channel
+    return $text
+}
 
+# Returns {times values}. Errors start with the caller's name, who.
+proc wave::read {path who} {
+    set text [read_text $path waveform $who]
     set times {}
     set values {}
     set line_number 0
