@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 1340 -790 0 0 {name=l15 lab=snf}
 C {devices/lab_pin.sym} 1340 -730 0 0 {name=l16 lab=vss}
 
 T {TAIL} 300 -640 0 0 0.3 0.3 {}
-T {Eight 1 um unit-length devices in series mirror about 1/40 of vbp (0.68 uA at tt).} 300 -610 0 0 0.2 0.2 {}
+T {Eight W = 1 um, L = 0.5 um devices in series (W/L = 1/4) mirror about 1/40 of the vbp unit (W/L = 10), 0.68 uA at tt.} 300 -610 0 0 0.2 0.2 {}
 T {The stack leaves saturation at ss_cold and gives 0.23 uA there, which only slows the loop} 300 -590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -520 0 0 {name=M1 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -550 0 0 {name=l17 lab=vdd}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 560 -250 0 0 {name=l55 lab=ctl}
 C {devices/lab_pin.sym} 560 -280 0 1 {name=l56 lab=tail}
 
 T {MIRROR} 300 -160 0 0 0.3 0.3 {}
-T {0.7 / 20 um, two in series a side. Strong inversion holds the diode near 0.9 V, close to where ctl settles,} 300 -130 0 0 0.2 0.2 {}
+T {W = 0.7 um, L = 20 um, two in series a side. Strong inversion holds the diode near 0.9 V, close to where ctl settles,} 300 -130 0 0 0.2 0.2 {}
 T {so the systematic offset stays under 1 mV, and its low gm keeps its own mismatch small at the input} 300 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -40 0 0 {name=M11 L=20 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -70 0 0 {name=l57 lab=mir}
