@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 540 -790 0 0 {name=l5 lab=outp}
 C {devices/lab_pin.sym} 520 -820 0 0 {name=l6 lab=vss}
 
 T {BLEED} 700 -940 0 0 0.3 0.3 {}
-T {8 units of vbp: 0.2 mA, about 22% of the half-tail. Takes DC drop off the load, and small enough to stay saturated at the positive peak of stage 2 at tt} 700 -910 0 0 0.2 0.2 {}
+T {8 units of vbp: 0.2 mA, about 20% of the 1 mA half-tail. Takes DC drop off the load, and small enough to stay saturated at the positive peak of stage 2 at tt} 700 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 740 -820 0 0 {name=M7 L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -850 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 760 -790 0 0 {name=l8 lab=outn}
