@@ -1,7 +1,10 @@
 # Design failures
 
 Each failure met while building the first cut, with its cause and the fix. Figures are from
-the schematic at tt unless a corner is named.
+the schematic at tt unless a corner is named. Figures after a fix come from
+`signoff sim signoff/oveline.toml BENCH --corner tt` on the committed schematic (bench ac
+for delay, thd for THD and the bleed, pam4 for the spread). Figures before a fix come from
+the ngspice runs of the earlier cut, made in scratch folders that are not kept.
 
 ## Follower input peaked stage 2, so every coil made the delay worse
 
