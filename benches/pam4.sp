@@ -4,6 +4,7 @@
 .include ../spice/oveline.spice
 .include pam4_source.inc
 .param ampl=0.037
+.csparam ampl_start = ampl
 
 * SUPPLY AND SOURCE
 * The pattern starts at zero differential input, so the operating point and the offset loop
@@ -22,7 +23,7 @@ cln outn 0 150f
 .control
 save outp outn
 .include pam4_symbols.ctl
-let drive = 0.037
+let drive = ampl_start
 let count = 0
 
 * DRIVE ITERATION
