@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/oveline.toml
 SIM := build/signoff/oveline.sim
 
-.PHONY: all netlist ac thd pam4 plots test signoff pattern budget setup crossings clean
+.PHONY: all netlist ac thd pam4 plots test signoff pattern budget setup crossings mismatch clean
 all: plots
 
 # SET-UP
@@ -46,8 +46,9 @@ pattern:
 clean:
 	rm -rf build
 
-# CROSSINGS, OUTSIDE CI
+# CROSSINGS AND MISMATCH, OUTSIDE CI
 crossings: netlist
-	for bench in ac thd startup loop; do \
-	  signoff sim crossings/crossings.toml $$bench --corner ss_hot_lowr,ff_cold_highr,ff_hot_lowv || exit 1; \
-	done
+	signoff sim crossings/crossings.toml ac thd pam4 startup loop --corner ff_cold_highr,ff_hot_lowv
+
+mismatch: netlist
+	signoff sim $(CONFIG) offset --corner ss_hot_lowr,ff_cold --samples 30 --out build/signoff/mismatch

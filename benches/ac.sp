@@ -17,29 +17,40 @@ xdut vdd 0 inp inn outp outn oveline
 clp outp 0 150f
 cln outn 0 150f
 
+* TAIL REPLICAS
+* The gain stages may be extracted, which renames their devices, so each stage's p-side tail
+* is copied here with its drain held at the stage's source node. The copy carries the same
+* current and gives the tail's Vdsat.
+et1 nt1 0 xdut.xcore.xs1.sp 0 1
+vt1 nt1 dt1 0
+xt1 dt1 xdut.xcore.vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=500 nf=40 ad=72.5 as=76.125 pd=511.6 ps=537.18
+et2 nt2 0 xdut.xcore.xs2.sp 0 1
+vt2 nt2 dt2 0
+xt2 dt2 xdut.xcore.vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=500 nf=40 ad=72.5 as=76.125 pd=511.6 ps=537.18
+
 .control
-* device probes for the operating-point table
-save all @m.xdut.xcore.xs1.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xs1.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xs2.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xs2.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xs2.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xs2.xm4.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcore.xs1.xm8.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xs2.xm8.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xcore.xs2.xm8.msky130_fd_pr__pfet_01v8[id]
+save all @m.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xt2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xint.xm1.msky130_fd_pr__pfet_01v8[vth]
++ @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xbias.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xbias.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 op
 
 * OPERATING POINT
-* RL is read on stage 2, which has no aux current, and serves both stages.
-let iload2 = @m.xdut.xcore.xs2.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xs2.xm4.msky130_fd_pr__nfet_01v8[id] - abs(@m.xdut.xcore.xs2.xm8.msky130_fd_pr__pfet_01v8[id])
-let rl = (v(xdut.xcore.l2p) - v(xdut.xcore.o2p)) / iload2
-let vr1_v = rl * @m.xdut.xcore.xs1.xm5.msky130_fd_pr__nfet_01v8[id] / 2
-let vr2_v = rl * @m.xdut.xcore.xs2.xm5.msky130_fd_pr__nfet_01v8[id] / 2
+* Stage 2 carries no aux current, so its drop over its tail current gives RL for both stages.
+let itail1 = i(vt1)
+let itail2 = i(vt2)
+let rl = (v(xdut.xcore.l2p) - v(xdut.xcore.o2p)) / itail2
+let vr1_v = rl * itail1
+let vr2_v = rl * itail2
 let drop1_v = (v(xdut.xcore.l1p) - v(xdut.xcore.o1p) + v(xdut.xcore.l1n) - v(xdut.xcore.o1n)) / 2
 let drop2_v = (v(xdut.xcore.l2p) - v(xdut.xcore.o2p) + v(xdut.xcore.l2n) - v(xdut.xcore.o2n)) / 2
-let tail1_margin_v = v(xdut.xcore.xs1.tail) - @m.xdut.xcore.xs1.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-let tail2_margin_v = v(xdut.xcore.xs2.tail) - @m.xdut.xcore.xs2.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-let bleed1_margin_v = v(vdd) - v(xdut.xcore.o1p) - abs(@m.xdut.xcore.xs1.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let bleed2_margin_v = v(vdd) - v(xdut.xcore.o2p) - abs(@m.xdut.xcore.xs2.xm8.msky130_fd_pr__pfet_01v8[vdsat])
+let tail1_margin_v = v(xdut.xcore.xs1.sp) - @m.xt1.msky130_fd_pr__nfet_01v8[vdsat]
+let tail2_margin_v = v(xdut.xcore.xs2.sp) - @m.xt2.msky130_fd_pr__nfet_01v8[vdsat]
+let follower_vgs_v = v(xdut.xcore.o2p) - v(outp)
 let out_cm_v = (v(outp) + v(outn)) / 2
 let sink_margin_v = v(outp) - @m.xdut.xcore.xbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 * The OTA tail is a stack of eight unit pfets. Its saturation edge is taken as the top
@@ -47,17 +58,32 @@ let sink_margin_v = v(outp) - @m.xdut.xcore.xbuf.xm3.msky130_fd_pr__nfet_01v8[vd
 let ota_tail_vsd = v(vdd) - v(xdut.xcore.xint.tail)
 let ota_tail_vov = v(vdd) - v(xdut.xcore.vbp) - abs(@m.xdut.xcore.xint.xm1.msky130_fd_pr__pfet_01v8[vth])
 let ota_margin_v = ota_tail_vsd - ota_tail_vov
+* BIAS CORE
+* The smallest Vds over Vdsat of the core's devices that must stay saturated: the pair M1
+* and M2, their cascodes and the pfet mirror output M3.
+let core_margin_v = @m.xdut.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let core_margin_v = min(core_margin_v, margin)
+let margin = @m.xdut.xcore.xbias.xmc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+let core_margin_v = min(core_margin_v, margin)
+let margin = @m.xdut.xcore.xbias.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xbias.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+let core_margin_v = min(core_margin_v, margin)
+let margin = abs(@m.xdut.xcore.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let core_margin_v = min(core_margin_v, margin)
+
+let itail1_ma = 1e3 * itail1
+echo "itail1_ma = $&itail1_ma"
 echo "vr1_v = $&vr1_v"
 echo "vr2_v = $&vr2_v"
 echo "drop1_v = $&drop1_v"
 echo "drop2_v = $&drop2_v"
 echo "tail1_margin_v = $&tail1_margin_v"
 echo "tail2_margin_v = $&tail2_margin_v"
-echo "bleed1_margin_v = $&bleed1_margin_v"
-echo "bleed2_margin_v = $&bleed2_margin_v"
+echo "follower_vgs_v = $&follower_vgs_v"
 echo "out_cm_v = $&out_cm_v"
 echo "sink_margin_v = $&sink_margin_v"
 echo "ota_margin_v = $&ota_margin_v"
+echo "core_margin_v = $&core_margin_v"
 
 * GAIN, BANDWIDTH AND GROUP DELAY
 ac dec 200 1e7 20e9

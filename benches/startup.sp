@@ -9,7 +9,7 @@ vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 xb vdd 0 vbn vbp vref bias_cgm
 
 * GATE LOADS OF THE IP
-cvbn vbn 0 8p
+cvbn vbn 0 15p
 cvbp vbp 0 1p
 cvref vref 0 0.2p
 
@@ -18,7 +18,7 @@ cvref vref 0 0.2p
 * vbn diode with no device names needed. The source vmeas reads it.
 edrain nsense 0 vbn 0 1
 vmeas nsense ndrain 0
-xsense ndrain vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1
+xsense ndrain vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12.5 nf=1
 
 .tran {(tramp+tsettle)/4000} {tramp+tsettle} 0 {(tramp+tsettle)/1000} uic
 
@@ -31,9 +31,9 @@ let last = length(time) - 1
 let iend = i(vmeas)[last]
 let iref_ua = 1e6 * iend
 let iref_ratio = iend / $iop_a
-* Rb (L = 22.3) and the leg sense resistor (L = 20) share one res_high_po width, so their ratio
+* Rb (L = 11.2) and the leg sense resistor (L = 20) share one res_high_po width, so their ratio
 * holds at every corner and v(xb.sen) over v(xb.src) gives the leg current over the core current.
-let rb_over_rs = (378.3 + 317.17 * 22.3) / (378.3 + 317.17 * 20)
+let rb_over_rs = (378.3 + 317.17 * 11.2) / (378.3 + 317.17 * 20)
 let leg_pct = 100 * abs(v(xb.sen)[last]) / v(xb.src)[last] * rb_over_rs
 echo "iref_ratio = $&iref_ratio"
 echo "iref_ua = $&iref_ua"

@@ -3,13 +3,15 @@
 .include ../spice/oveline_core.spice
 .include ../spice/oveline.spice
 .param fsig=250e6
+.param drive_start=0.02
+.csparam drive_start = drive_start
 
 * SUPPLY AND SOURCE
 vdd vdd 0 {vdd}
 vcm cm 0 1.2
 vin vd 0 dc 0 sin(0 1 {fsig})
-ep sp cm vd 0 0.02
-en sn cm vd 0 -0.02
+ep sp cm vd 0 {drive_start}
+en sn cm vd 0 {-drive_start}
 rsp sp inp 50
 rsn sn inn 50
 
@@ -19,14 +21,10 @@ clp outp 0 150f
 cln outn 0 150f
 
 .control
-save outp outn xdut.xcore.o2p xdut.xcore.o2n vdd
-+ @m.xdut.xcore.xs2.xm7.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xs2.xm8.msky130_fd_pr__pfet_01v8[vdsat]
-let drive = 0.02
+save outp outn
+let drive = drive_start
 let count = 0
 let swing = 0
-op
-let bleed_vdsat = max(abs(@m.xdut.xcore.xs2.xm7.msky130_fd_pr__pfet_01v8[vdsat]), abs(@m.xdut.xcore.xs2.xm8.msky130_fd_pr__pfet_01v8[vdsat]))
-set bleed_vdsat = "$&bleed_vdsat"
 
 * DRIVE ITERATION
 * Eight periods, the last four analysed on a 64-point grid. The drive is scaled by the
@@ -51,15 +49,5 @@ while count < 8
 end
 
 wrdata thd_wave.txt od
-
-* BLEED AT THE PEAK
-* Stage 2's bleed Vds at the positive output peak, less its DC Vdsat.
-let bleed_vds = vecmin(v(vdd) - v(xdut.xcore.o2p))
-let bleed_vds_n = vecmin(v(vdd) - v(xdut.xcore.o2n))
-if bleed_vds_n < bleed_vds
-  let bleed_vds = bleed_vds_n
-end
-let bleed_peak_margin_mv = 1e3*(bleed_vds - $bleed_vdsat)
-echo "bleed_peak_margin_mv = $&bleed_peak_margin_mv"
 .endc
 .end

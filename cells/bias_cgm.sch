@@ -11,13 +11,13 @@ C {devices/opin.sym} 20 -820 0 0 {name=p3 lab=vbn}
 C {devices/opin.sym} 20 -790 0 0 {name=p4 lab=vbp}
 C {devices/opin.sym} 20 -760 0 0 {name=p5 lab=vref}
 T {CORE MIRROR} 300 -940 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -840 0 0 {name=M3 L=4 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -840 0 0 {name=M3 L=4 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 -810 0 0 {name=l1 lab=ng}
 C {devices/lab_pin.sym} 320 -840 0 0 {name=l2 lab=pg}
 C {devices/lab_pin.sym} 360 -870 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 360 -840 0 1 {name=l4 lab=vdd}
-T {LVT for headroom at 1.62 V; L = 4 holds the 1:1 ratio as vdd moves} 320 -790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -840 0 0 {name=M4 L=4 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {LVT, 40 / 4 um: its diode drops about 1 V at ss_hot_lowr, which leaves the cascodes room at 1.62 V; L = 4 holds the 1:1 ratio as vdd moves} 320 -790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -840 0 0 {name=M4 L=4 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 -810 0 0 {name=l5 lab=pg}
 C {devices/lab_pin.sym} 620 -840 0 0 {name=l6 lab=pg}
 C {devices/lab_pin.sym} 660 -870 0 0 {name=l7 lab=vdd}
@@ -36,50 +36,50 @@ C {devices/lab_pin.sym} 620 -620 0 0 {name=l14 lab=vc}
 C {devices/lab_pin.sym} 660 -590 0 0 {name=l15 lab=d2}
 C {devices/lab_pin.sym} 660 -620 0 1 {name=l16 lab=vss}
 T {cascode, same as MC1, so M2 sees no vdd step} 620 -570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -480 0 0 {name=M1 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -480 0 0 {name=M1 L=2 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -510 0 0 {name=l17 lab=d1}
 C {devices/lab_pin.sym} 320 -480 0 0 {name=l18 lab=ng}
 C {devices/lab_pin.sym} 360 -450 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 360 -480 0 1 {name=l20 lab=vss}
-T {unit; L = 2 keeps DIBL out of the Rb drop} 320 -430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -480 0 0 {name=M2 L=2 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {unit; W = 16 puts it near the gain pair's gm/Id, so the pair's gm follows the core over temperature; L = 2 keeps DIBL out of the Rb drop} 320 -430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -480 0 0 {name=M2 L=2 W=64 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -510 0 0 {name=l21 lab=d2}
 C {devices/lab_pin.sym} 620 -480 0 0 {name=l22 lab=ng}
 C {devices/lab_pin.sym} 660 -450 0 0 {name=l23 lab=src}
 C {devices/lab_pin.sym} 660 -480 0 1 {name=l24 lab=vss}
 T {K = 4 units of M1} 620 -430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 640 -340 0 0 {name=RB W=1.41 L=22.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 640 -340 0 0 {name=RB W=1.41 L=11.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 640 -370 0 0 {name=l25 lab=src}
 C {devices/lab_pin.sym} 640 -310 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 620 -340 0 0 {name=l27 lab=vss}
-T {5.3 kohm sets 25 uA at tt; gm of the pair tracks 1/Rb} 620 -290 0 0 0.15 0.15 {}
+T {2.8 kohm sets 25 uA at tt; gm of the pair tracks 1/Rb} 620 -290 0 0 0.15 0.15 {}
 T {CASCODE BIAS} 1000 -940 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -840 0 0 {name=M14 L=4 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -840 0 0 {name=M14 L=4 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -810 0 0 {name=l28 lab=vc}
 C {devices/lab_pin.sym} 1020 -840 0 0 {name=l29 lab=pg}
 C {devices/lab_pin.sym} 1060 -870 0 0 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 1060 -840 0 1 {name=l31 lab=vdd}
 T {one core copy} 1020 -790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -620 0 0 {name=M15 L=4 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -620 0 0 {name=M15 L=4 W=3.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -650 0 0 {name=l32 lab=vc}
 C {devices/lab_pin.sym} 1020 -620 0 0 {name=l33 lab=vc}
 C {devices/lab_pin.sym} 1060 -590 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 1060 -620 0 1 {name=l35 lab=vss}
-T {narrow and long: vc is 0.3 V above the cascode Vgs} 1020 -570 0 0 0.15 0.15 {}
+T {3.25 / 4 um puts vc where M1, M2 and both cascodes keep at least 0.11 V over Vdsat at ss_cold and ss_hot_lowr} 1020 -570 0 0 0.15 0.15 {}
 T {OUTPUTS} 1300 -940 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -840 0 0 {name=M5 L=4 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -840 0 0 {name=M5 L=4 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -810 0 0 {name=l36 lab=vbn}
 C {devices/lab_pin.sym} 1320 -840 0 0 {name=l37 lab=pg}
 C {devices/lab_pin.sym} 1360 -870 0 0 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1360 -840 0 1 {name=l39 lab=vdd}
 T {one core copy into the vbn diode} 1320 -790 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 -620 0 0 {name=M6 L=0.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 -620 0 0 {name=M6 L=0.5 W=12.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -650 0 0 {name=l40 lab=vbn}
 C {devices/lab_pin.sym} 1320 -620 0 0 {name=l41 lab=vbn}
 C {devices/lab_pin.sym} 1360 -590 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1360 -620 0 1 {name=l43 lab=vss}
-T {vbn diode: the unit sink of the IP} 1320 -570 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 -620 0 0 {name=M7 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {vbn diode: the unit sink of the IP, 12.5 um for a low Vdsat in every sink} 1320 -570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 -620 0 0 {name=M7 L=2 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1660 -650 0 0 {name=l44 lab=vbp}
 C {devices/lab_pin.sym} 1620 -620 0 0 {name=l45 lab=ng}
 C {devices/lab_pin.sym} 1660 -590 0 0 {name=l46 lab=vss}
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 1660 -870 0 0 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 1660 -840 0 1 {name=l51 lab=vdd}
 T {vbp diode: the unit source of the IP} 1620 -790 0 0 0.15 0.15 {}
 T {REFERENCE} 1900 -940 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -840 0 0 {name=M9 L=4 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -840 0 0 {name=M9 L=4 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1960 -810 0 0 {name=l52 lab=vref}
 C {devices/lab_pin.sym} 1920 -840 0 0 {name=l53 lab=pg}
 C {devices/lab_pin.sym} 1960 -870 0 0 {name=l54 lab=vdd}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 1940 -710 0 0 {name=l56 lab=vref}
 C {devices/lab_pin.sym} 1940 -650 0 0 {name=l57 lab=rd}
 C {devices/lab_pin.sym} 1920 -680 0 0 {name=l58 lab=vss}
 T {9.8 kohm adds the rising I x R to the falling Vgs of M10} 1920 -630 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 -520 0 0 {name=M10 L=0.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 -520 0 0 {name=M10 L=0.5 W=12.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1960 -550 0 0 {name=l59 lab=rd}
 C {devices/lab_pin.sym} 1920 -520 0 0 {name=l60 lab=rd}
 C {devices/lab_pin.sym} 1960 -490 0 0 {name=l61 lab=vss}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 320 -160 0 0 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 360 -190 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 360 -160 0 1 {name=l66 lab=vdd}
 T {weak pull-up, under 1 uA} 320 -110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -20 0 0 {name=M12 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -20 0 0 {name=M12 L=2 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -50 0 0 {name=l67 lab=st}
 C {devices/lab_pin.sym} 320 -20 0 0 {name=l68 lab=ng}
 C {devices/lab_pin.sym} 360 10 0 0 {name=l69 lab=vss}

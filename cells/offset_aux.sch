@@ -14,7 +14,7 @@ C {devices/ipin.sym} 20 -730 0 0 {name=p6 lab=vbn}
 
 T {PAIR} 300 -940 0 0 0.3 0.3 {}
 T {20 / 0.5 um with nf=2, so each drain is one 2.9 um^2 stripe on stage 1 (a few fF).} 300 -910 0 0 0.2 0.2 {}
-T {Wide enough to leave the tail 0.17 V at ss_cold. Gain from ctl to the output is about 1.5 V/V at tt} 300 -890 0 0 0.2 0.2 {}
+T {Wide enough to leave the tail room at ss_cold. Gain from ctl to the output is about 1.5 V/V at tt} 300 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -800 0 0 {name=M1 L=0.5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -830 0 0 {name=l1 lab=dp}
 C {devices/lab_pin.sym} 320 -800 0 0 {name=l2 lab=ctl}
@@ -27,8 +27,8 @@ C {devices/lab_pin.sym} 560 -770 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 560 -800 0 1 {name=l8 lab=vss}
 
 T {TAIL} 300 -680 0 0 0.3 0.3 {}
-T {8 units of vbn (0.2 mA). Full steering corrects about 100 mV differential at stage 1} 300 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -560 0 0 {name=M3 L=0.5 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+T {6 units of vbn (0.15 mA). Full steering corrects about 50 mV differential at stage 1, and adds 26 mV of drop there at tt} 300 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -560 0 0 {name=M3 L=0.5 W=75 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -590 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 320 -560 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 360 -530 0 0 {name=l11 lab=vss}

@@ -6,20 +6,19 @@
 xbias vdd vss vbn vbp vref bias_cgm
 
 * GAIN STAGES
-xs1 vdd vss inp inn o1p o1n l1p l1n vbn vbp gain_stage
-xs2 vdd vss o1p o1n o2p o2n l2p l2n vbn vbp gain_stage
+xs1 vss inp inn o1p o1n l1p l1n vbn gain_stage
+xs2 vss o1p o1n o2p o2n l2p l2n vbn gain_stage
 
 * OUTPUT BUFFER
 xbuf vdd vss o2p o2n outp outn vbn out_buffer
 
 * COILS
-* L = R^2 C / 3.1 with R = 478 ohm and C = 95.6 fF (stage 1), 68.9 fF (stage 2), read from
-* the node admittance at 200 MHz at tt with the coils shorted. Stage 2's C includes the
-* follower's bootstrapped input.
-xl1p vdd l1p coil l=7.0n
-xl1n vdd l1n coil l=7.0n
-xl2p vdd l2p coil l=5.1n
-xl2n vdd l2n coil l=5.1n
+* L = R^2 C / 3.1 from the node admittance at 200 MHz at tt with the coils shorted: 203 fF
+* on stage 1 and 127 fF on stage 2 behind 320 ohm. Refit on the extracted stages.
+xl1p vdd l1p coil l=6.7n
+xl1n vdd l1n coil l=6.7n
+xl2p vdd l2p coil l=4.2n
+xl2n vdd l2n coil l=4.2n
 
 * OFFSET LOOP
 xint vdd vss outp outn ctl_o vbp offset_integrator
