@@ -31,7 +31,7 @@ xt2 dt2 xdut.xcore.vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=500 nf=40 ad=72.5 as=
 .control
 save all @m.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xt2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xint.xm1.msky130_fd_pr__pfet_01v8[vth]
++ @m.xdut.xcore.xint.xm18.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xbias.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xbias.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -53,11 +53,11 @@ let tail2_margin_v = v(xdut.xcore.xs2.sp) - @m.xt2.msky130_fd_pr__nfet_01v8[vdsa
 let follower_vgs_v = v(xdut.xcore.o2p) - v(outp)
 let out_cm_v = (v(outp) + v(outn)) / 2
 let sink_margin_v = v(outp) - @m.xdut.xcore.xbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-* The OTA tail is a stack of eight unit pfets. Its saturation edge is taken as the top
-* device's overdrive, so the margin is how far the OTA inputs can still rise.
+* The OTA tail M18 is a single pfet on the cell's own weak-inversion bias, so its Vdsat is
+* its saturation edge and the margin is how far the OTA inputs can still rise.
 let ota_tail_vsd = v(vdd) - v(xdut.xcore.xint.tail)
-let ota_tail_vov = v(vdd) - v(xdut.xcore.vbp) - abs(@m.xdut.xcore.xint.xm1.msky130_fd_pr__pfet_01v8[vth])
-let ota_margin_v = ota_tail_vsd - ota_tail_vov
+let ota_tail_vdsat = abs(@m.xdut.xcore.xint.xm18.msky130_fd_pr__pfet_01v8[vdsat])
+let ota_margin_v = ota_tail_vsd - ota_tail_vdsat
 * BIAS CORE
 * The smallest Vds over Vdsat of the core's devices that must stay saturated: the pair M1
 * and M2, their cascodes and the pfet mirror output M3.

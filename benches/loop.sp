@@ -24,6 +24,7 @@ let magnitude = db(loopgain)
 let phase = 180*cph(loopgain)/pi
 meas ac ugf when magnitude=0 fall=1
 meas ac phase_ugf find phase at=ugf
+meas ac loop_dc_db find magnitude at=10
 let pm_deg = 180 + phase_ugf
 let ugf_khz = ugf/1e3
 echo "pm_deg = $&pm_deg"
