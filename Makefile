@@ -5,7 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/oveline.toml
 SIM := build/signoff/oveline.sim
 
-.PHONY: all netlist ac thd pam4 plots test signoff pattern budget setup crossings mismatch clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlist layout layout-png ac thd pam4 plots test signoff pattern budget setup crossings mismatch clean
 all: plots
 
 # SET-UP
@@ -20,6 +22,21 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@test -s $@
+
+# LAYOUT
+# A Tcl error stops the script before the GDS is written while Magic still exits 0, so the
+# old GDS is removed first.
+layout: build/layout/gain_stage.gds
+
+build/layout/gain_stage.gds: layout/gain_stage.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gain_stage.tcl </dev/null
+	@test -s $@
+
+# Generated: doc/gain_stage_layout.png comes from layout/gain_stage_png.py
+layout-png: build/layout/gain_stage.gds
+	$(PYTHON_EXE) layout/gain_stage_png.py $< doc/gain_stage_layout.png
 
 # MAIN BENCHES AT TYPICAL
 ac thd pam4: netlist
