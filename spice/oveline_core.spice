@@ -13,20 +13,23 @@ xs2 vss o1p o1n o2p o2n l2p l2n vbn gain_stage
 xbuf vdd vss o2p o2n outp outn vbn out_buffer
 
 * COILS
-* L = R^2 C / 3.1 from the node admittance at 200 MHz at tt with the coils shorted: 203 fF
-* on stage 1 and 127 fF on stage 2 behind 320 ohm. Refit on the extracted stages.
-xl1p vdd l1p coil l=6.7n
-xl1n vdd l1n coil l=6.7n
-xl2p vdd l2p coil l=4.2n
-xl2n vdd l2n coil l=4.2n
+* The extracted stages show 255 fF on stage 1 and 155 fF on stage 2 behind 319 ohm at
+* 200 MHz (tt, coils shorted), so m = 3.1 would take 8.4 and 5.1 nH. Those left 9.7% of delay
+* variation at ff_cold, where low R lowers m. Both coils are 0.89 of that (m = 3.5 at tt),
+* which holds every corner under 7.2%.
+xl1p vdd l1p coil l=7.5n
+xl1n vdd l1n coil l=7.5n
+xl2p vdd l2p coil l=4.55n
+xl2n vdd l2n coil l=4.55n
 
 * OFFSET LOOP
 xint vdd vss outp outn ctl_o vbp offset_integrator
 xaux vss ctl_i vref o1p o1n vbn offset_aux
 
 * WIRE LOADS
-* Estimates for the routes until the core is drawn: 10 fF stage to stage, 20 fF out to the
-* coils beside the core, 15 fF to the output pins, 5 fF on the loop lines.
+* Estimates for the routes between cells: 10 fF stage to stage, 20 fF out to the coils beside
+* the core, 15 fF to the output pins, 5 fF on the loop lines. The drawn gain stage carries its
+* own wiring in its extraction, and none of these lies inside it.
 cw1p o1p vss 10f
 cw1n o1n vss 10f
 cw2p o2p vss 10f
