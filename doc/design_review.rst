@@ -2,9 +2,16 @@ Design review
 =============
 
 The plan was reviewed before design work for faults that could be shown with a concrete
-case at the worst corner. The table keeps each finding with its failing case, its severity,
-the fix and the test or run that covers it. Status is that of the first-cut schematic in
-``signoff run signoff/oveline.toml``. Rows marked open stand in ``signoff/pending``.
+case at the worst corner. Entries 1 to 13 come from the review of the first plan. Entries 14
+to 20 come from the second review, after the first circuit had been measured at the corners
+and crossings. Entries 21 to 23 come from one reviewer who had no part in the sizing of the
+operating-point change and read only the specification, the limits and the sized plan,
+before the cells were changed. The table keeps each finding with its failing case, its
+severity, the fix and the test or run that covers it.
+
+Status is that of ``signoff run signoff/oveline.toml`` on this tree, with both gain stages
+extracted from their layout and the other cells from their schematics, unless a row says
+otherwise. Rows marked open stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,71 +27,76 @@ the fix and the test or run that covers it. Status is that of the first-cut sche
      - Stage-2 tail in triode at ss, 100 C, low R, 1.62 V, because the constant-gm bias
        raises I·RL to 1.73 of typical.
      - Serious
-     - PMOS bleed on each load; the case is a crossing run before the corners close.
+     - In the first cut a PMOS bleed on each load. Now degenerated stages at V_R = 0.35 V
+       with no bleed, and ss_hot_lowr is a locked corner (entries 14, 18 and 19).
      - Row tail2_headroom from the ac bench at every corner; ``make crossings``.
-     - Open. -0.012 V at ss_hot, -0.113 V at the crossing.
+     - Met. 0.121 V at ss_hot_lowr, the least.
    * - 2
      - THD fails at ss_cold where V_R falls to 0.23 to 0.25 V.
      - Serious
-     - V_R of 0.45 V at tt and HD3 budgeted as an amplitude sum.
+     - HD3 budgeted as an amplitude sum. Degeneration (T = 0.79 at tt) lowers stage 2's
+       HD3 at V_R = 0.35 V.
      - Row thd at every corner.
-     - -42.3 dBc at ss_cold. Open at ss_hot (-39.6 dBc).
+     - Met. -44.9 dBc at ss_cold, the worst.
    * - 3
      - Gain budget leaves out ro, so L = 0.15 µm pairs give 10.5 to 12.4 dB.
      - Serious
-     - Pair at L = 0.25 µm, gain on RL || ro with the aux drains and the follower.
+     - Gain on RL || ro with the aux drains and the follower. The pair is now at
+       L = 0.18 µm, and degeneration raises its output resistance (entry 18).
      - Row gain at every corner.
-     - 14.58 dB at tt. Open at ss_cold (15.71 dB).
+     - Met. 13.84 to 14.84 dB.
    * - 4
      - Buffer output common mode 0.25 V below plan, sink out of saturation on negative
        peaks.
      - Serious
-     - Follower longer than minimum (now L = 0.35 µm), stage-2 output raised by the bleed.
+     - Follower longer than minimum, now 84/0.25 µm in a deep n-well with its body on its
+       source (entry 16).
      - Row sink_headroom from the ac bench; row thd.
-     - Open at ss_hot (0.105 V against 0.2 V).
+     - Met. 0.251 V at ss_hot_lowr, the least.
    * - 5
      - A pfet_01v8 OTA pair has its input ceiling near 0.5 V at 1.62 V.
      - Serious
-     - pfet_01v8_lvt pair with its n-well on its source; sense lines pulled up toward vdd.
+     - pfet_01v8_lvt pair with its n-well on its source, sense lines pulled up by a fifth
+       toward vdd, and the OTA output shifted down to ctl by a follower.
      - Row ota_headroom; rows offset and loop_pm.
-     - Open at ss_cold (-0.058 V): the tail stack, not the pair, runs out of room.
+     - Met. 0.062 V at ss_cold, the least.
    * - 6
      - PAM4 operating point taken with the first symbol applied, so RLM reads 0.83 to 0.93.
      - Serious
      - Zero input for the operating point, a settling preamble, a balanced seeded pattern,
        output mean printed.
      - pam4 bench; rows rlm_tt and rlm.
-     - Met. RLM 0.989 at tt, 0.959 worst, output mean 0.08 mV at tt.
+     - Met. RLM 0.977 at the worst corner.
    * - 7
      - A start-up leg stuck on passes the current rows.
      - Serious
      - Row startup_leg read at least five bias time constants after the ramp.
      - Row startup_leg; planted fault ``tests/faults/startup_leg_stuck.patch``.
-     - Met, and the fault is caught (leg at 93%).
+     - Met, and the fault is caught.
    * - 8
      - A models configuration runs no DRC, LVS or extraction.
      - Serious
      - gain_stage gets its own analog configuration and its layout key.
      - ``signoff run`` on both configurations.
-     - Not built yet (drawn core, second release).
+     - Met. ``signoff/gain_stage.toml`` ends in SIGNOFF PASS.
    * - 9
      - Drive scaled from the small-signal gain leaves the swing at 380 to 389 mV.
      - Medium
      - Drive iterated on the measured output in the deck.
      - Rows thd_swing and pam4_swing.
-     - Met. 399.8 to 400.2 mV.
+     - Met. 399.3 to 400.3 mV.
    * - 10
      - Systematic offset of the loop when the OTA balances away from vref.
      - Medium
      - OTA gain above 200 with its mirror balancing near vref.
      - offset bench prints ctl and vref; row offset.
-     - Met. 6.09 mV, mean + 3 sigma.
+     - Met. -5.52 to 4.54 mV, mean ± 3 sigma.
    * - 11
      - High-pass delay at ff_cold takes 5 to 8% of the delay row.
      - Minor
      - Corner at most 100 kHz at every corner.
      - Rows hpf and gd_var.
-     - Met. 73.7 kHz at ff_cold.
+     - Met. 49.6 kHz at ff_cold, the highest.
    * - 12
      - Aux current left out of stage 1's drop.
      - Minor
@@ -96,18 +108,87 @@ the fix and the test or run that covers it. Status is that of the first-cut sche
      - Minor
      - Restated with signs.
      - Row gd_var at every corner.
-     - Met. 2.66% worst.
+     - Met. 7.18% at ss_hot_lowr, the worst.
    * - 14
-     - The bleed leaves saturation at stage 2's positive peak, since its Vdsat is fixed by
-       vbp. THD at ss_cold loses the margin that the HD3 budget counted on.
+     - The locked corners hid the worst case. With low R at ss, 100 C and 1.62 V the first
+       cut's bias rose to 45.2 uA and the amplifier stopped working (gain 5.8 dB, both tails
+       and the buffer sink in triode, loop gain below one).
      - Serious
-     - Bleed cut from 0.3 to 0.2 mA a side, which restored -50 dBc at tt. A bleed that
-       follows the load drop is still to come.
-     - Row bleed_peak from the thd bench at every corner.
-     - Open. +30.9 mV at tt, -16.5 mV at ss_cold, -8.5 mV at ss_hot.
+     - ss_hot_lowr is a fifth locked corner. The stages are degenerated and the bias core
+       runs at the pair's inversion level, so the current rises 1.5 times there, not 1.8.
+     - Every row at ss_hot_lowr in ``signoff run signoff/oveline.toml``.
+     - Met. Every row holds at ss_hot_lowr (gain 13.94 dB, stage-2 tail 0.121 V).
    * - 15
-     - No fixed bleed fraction gives stage 2 headroom at ss, 100 C, 1.62 V, low R.
+     - A loop margin near 150 degrees passed the row while the loop gain only just reached
+       one (ss_hot in the first cut, crossover at 7.5 kHz).
+     - Medium
+     - The loop bench prints the loop's DC gain and unity-gain frequency beside the margin.
+     - loop bench at every corner (loop_dc_db, ugf_khz, pm_deg).
+     - Met. Loop DC gain 41.0 to 45.9 dB, crossover 27 to 55 kHz and margin 83.6 to 85.9 degrees.
+   * - 16
+     - The follower's Vgs, not the gain stages, sets the sink's room. At ss_hot_lowr the
+       first cut's follower needed about 1.1 V with its body on vss.
      - Serious
-     - Crossings run in the first cut. A bleed that follows the load drop is still to come.
-     - ``make crossings`` (``doc/crossings.md``); pending item crossing_ss_hot_lowr.
-     - Open. Gain 5.8 dB at that crossing, both tails in triode.
+     - Follower 84/0.25 um in a deep n-well with its body on its source (0.785 V at
+       ss_hot_lowr), its junction to the deep n-well carried as a diode on each output.
+       The bias current now rises 1.5 times at ss_hot_lowr rather than 1.8, so the sink
+       stays on vbn. The ac bench prints the follower's Vgs.
+     - Rows sink_headroom and ota_headroom at every corner.
+     - Met. Follower Vgs 0.787 V and sink margin 0.251 V at ss_hot_lowr.
+   * - 17
+     - A bias core at the pair's length makes ss_hot_lowr worse (2.75 times the current).
+     - Serious
+     - Struck. The core stays at L = 2 um. It is made four times wider instead, which puts
+       it near the pair's gm/Id so the pair's gm follows it over temperature.
+     - Rows gain and tail1_headroom at ss_hot_lowr.
+     - Met. Gain 13.94 dB and stage-1 tail margin 0.185 V at ss_hot_lowr.
+   * - 18
+     - The gain window needs degeneration near T = 0.75, which spends bandwidth.
+     - Serious
+     - Split tails with three load units in parallel between the sources, so
+       T = gm RL/6 (0.79 at tt) and RL/Rs is a count. Pair at L = 0.18 um, since at
+       0.15 um its output conductance spread the gain over 2.8 dB. Gain is 13.7 to 14.6 dB
+       over the corners and crossings on the schematic.
+     - Rows gain and bw at every corner, extracted; ``make crossings``.
+     - Met. 13.84 to 14.84 dB, and at least 1.78 GHz (ss_hot).
+   * - 19
+     - A regulated bleed would be as large as stage 2's node and cost bandwidth or gain. The
+       first cut's fixed bleed also left saturation at stage 2's positive peak (row
+       bleed_peak, -16.5 mV at ss_cold).
+     - Serious
+     - The bleed is removed. Degeneration lets stage 2 run V_R = 0.35 V at tt, with THD at
+       most -45.3 dBc at every corner. Row bleed_peak went with the bleed.
+     - Row thd at every corner.
+     - Met. THD at most -44.9 dBc (ss_cold).
+   * - 20
+     - The plan's I·R table was wrong at ss_hot (1.14 of tt measured, 0.85 planned).
+     - Medium
+     - Table corrected, ss_hot treated as a headroom corner, and ff_cold_highr run as a
+       crossing.
+     - ac bench operating-point table at every corner; ``make crossings``.
+     - Met. The ac bench prints the table at every corner, and doc/crossings.md has the crossings.
+   * - 21
+     - The sizing left the bias core's pfet mirror unsized. With a small mirror the core's
+       M2 is in triode at ss_hot_lowr and the gain falls to 12.5 dB. On the drawn cell the
+       cascode MC2 had -65 mV of margin there.
+     - Serious
+     - Core pfet copies 40/4 um and the cascode-bias diode 3.25/4 um, so every core device
+       keeps at least 0.11 V over Vdsat. A project row holds it at every corner.
+     - Row core_headroom (ac bench); rows startup, startup_on and startup_leg.
+     - Met. 0.111 V at ss_cold, the least.
+   * - 22
+     - The coils were set near m = 5.2 for the flattest schematic delay. Extra node
+       capacitance after extraction raises m further and the delay then falls off,
+       10.8% at ff_cold_highr with 60 fF more on each node.
+     - Medium
+     - Coils at m = 3.1 on the measured node capacitance (6.7 and 4.2 nH), refitted on the
+       extracted stages.
+     - Row gd_var at every corner, extracted; ff_cold_highr in ``make crossings``.
+     - Met. 7.18% at ss_hot_lowr, the worst. Crossings in doc/crossings.md.
+   * - 23
+     - The output load left out the follower's p-well to deep n-well junction, about 54 fF
+       on each output.
+     - Minor
+     - A pw2dn diode of 140 um2 and 47 um edge on each output in out_buffer.
+     - Rows bw and gd_var.
+     - Carried in every bench.

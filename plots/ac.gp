@@ -1,6 +1,6 @@
 set terminal pngcairo size 640,420 font ",10"
 set output "doc/ac_tt.png"
-set title "Oveline at tt, schematic: gain and group delay (ac bench)"
+set title "Oveline at tt, extracted gain stages: gain and group delay (ac bench)"
 set logscale x
 set xrange [1e7:2e10]
 set xlabel "frequency (Hz)"

@@ -1,6 +1,6 @@
 set terminal pngcairo size 640,420 font ",10"
 set output "doc/pam4_tt.png"
-set title "Oveline at tt, schematic: PAM4 output eye, 200 symbols at 2 GBd (pam4 bench)"
+set title "Oveline at tt, extracted gain stages: PAM4 output eye, 200 symbols at 2 GBd (pam4 bench)"
 set xlabel "time (ps), folded over two UI"
 set ylabel "differential output (mV)"
 set xrange [0:1000]

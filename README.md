@@ -4,13 +4,16 @@ Oveline is a linear differential post-amplifier IP for the PAM4 receive lane of 
 link. It sits between an external TIA and the lane's sampler and gives 14 dB with a group
 delay that stays flat to 1 GHz, so the four PAM4 levels keep their spacing and the eye stays
 open. It is built on SKY130 at 1.8 V (1.62 to 1.98 V) for -40 to 100 C, and draws about
-12 mW.
+13.4 mW.
 
-Two identical resistively loaded nfet_01v8 pairs carry the gain. Their res_high_po loads sit
-under shunt-peaking coils tuned for flat delay (m = R²C/L = 3.1) rather than flat gain. An
-nfet_01v8_lvt source follower drives the 150 fF load, a constant-gm beta multiplier biases
-everything so that the gain follows a resistor ratio, and an offset loop senses the output,
-integrates on a MIM capacitor and steers an auxiliary pair on stage 1's loads.
+Two identical nfet_01v8 pairs carry the gain. Each has split tails with a res_high_po
+degeneration resistor between its sources, made of three of the same units as its loads, so
+the gain rests on a count of resistors. The loads sit under shunt-peaking coils tuned for
+flat delay rather than flat gain (m = R²C/L = 3.5 at tt on the extracted stages). An
+nfet_01v8_lvt source follower in a deep n-well drives the 150 fF load. A constant-gm beta
+multiplier biases everything, with its core at the pair's inversion level so the pair's gm
+follows it over temperature. An offset loop senses the output, integrates on a MIM capacitor
+and steers an auxiliary pair on stage 1's loads.
 
 ```
              coils to vdd (outside the core)
@@ -26,35 +29,53 @@ integrates on a MIM capacitor and steers an auxiliary pair on stage 1's loads.
 
 ## Results
 
-All figures are from `signoff run signoff/oveline.toml` on the first-cut schematic, with
-junction areas and estimated wire loads. No layout has been extracted yet. The worst corner
-is the one of the locked corners (tt, ss_cold, ss_hot, ff_cold) farthest toward the limit.
+All figures are from `signoff run signoff/oveline.toml`, run on this tree. Both gain stages
+are simulated from the extraction of their drawn layout. The bias, buffer and offset-loop
+cells are simulated from their schematics with junction areas, and the routes between cells
+carry estimated wire loads. signoff's own table calls every row "met on the schematic",
+because not every block is drawn. The last line of that run was `SIGNOFF OPEN`, with only the
+model's row open. `signoff run signoff/gain_stage.toml` ended in `SIGNOFF PASS`: zero DRC
+errors, an LVS match, and its stage rows met on the extracted cell.
 
-| figure | limit | tt | worst corner | source |
-|---|---|---|---|---|
-| gain at 10 MHz | 12.5 to 15.5 dB | 14.58 dB | 15.71 dB at ss_cold (missed) | schematic |
-| -3 dB bandwidth | at least 1.2 GHz | 2.64 GHz | 1.89 GHz at ss_hot | schematic |
-| group-delay variation, 0.1 to 1 GHz | at most 10% | 1.16% | 2.66% at ff_cold | schematic |
-| THD at 400 mVppd, 250 MHz | at most -40 dBc | -50.3 dBc | -39.6 dBc at ss_hot (missed) | schematic |
-| PAM4 RLM, 200 symbols at 2 GBd | at least 0.95 (tt), 0.92 | 0.989 | 0.959 at ss_hot | schematic |
-| PAM4 outer-level spread | 392 to 408 mV | 399.8 mV | 399.5 mV at ss_hot | schematic |
-| output offset, mean + 3 sigma, 30 samples | at most 20 mV | 6.09 mV | (tt only) | schematic |
-| power at 1.8 V | at most 30 mW | 12.33 mW | (tt only) | schematic |
-| high-pass corner | at most 1000 kHz | 52.4 kHz | 73.7 kHz at ff_cold | schematic |
-| offset-loop phase margin | at least 60 degrees | 85.2 | 84.6 at ff_cold | schematic |
-| bias after a supply ramp, over its DC value | 0.95 to 1.05 | 1.000 | 1.000 | schematic |
-| bias current after the ramp | at least 1 uA | 25.0 uA | 15.5 uA at ss_cold | schematic |
-| start-up leg after the ramp | at most 1% | 0.0001% | 0.0004% at ff_cold | schematic |
-| input-referred noise, 1 MHz to 1.2 GHz (stretch) | at most 300 uV | 189 uV | 230 uV at ss_hot | schematic |
-| model bandwidth against the transistors | at most 10% | not built | | |
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_lowr |
+|---|---|---|---|---|---|---|
+| gain at 10 MHz, dB | 12.5 to 15.5 | 14.61 | 13.84 | 14.16 | 14.84 | 13.94 |
+| -3 dB bandwidth, GHz | at least 1.2 | 2.36 | 1.98 | 1.78 | 3.37 | 2.64 |
+| group-delay variation, 0.1 to 1 GHz, % | at most 10 | 3.33 | 1.53 | 1.00 | 7.05 | 7.18 |
+| THD at 400 mVppd, 250 MHz, dBc | at most -40 | -48.4 | -44.9 | -50.4 | -46.9 | -52.3 |
+| PAM4 RLM, 200 symbols at 2 GBd | at least 0.95 (tt), 0.92 | 0.980 | 0.977 | 0.994 | 0.986 | 0.992 |
+| PAM4 outer-level spread, mV | 392 to 408 | 399.3 | 399.9 | 399.6 | 399.7 | 400.1 |
+| output offset, mean ± 3 sigma of 30 samples, mV | within ±20 | -5.52 to 4.54 | | | | |
+| power at 1.8 V, mW | at most 30 | 13.44 | | | | |
+| high-pass corner, kHz | at most 1000 | 35.6 | 25.6 | 26.8 | 49.6 | 42.8 |
+| offset-loop phase margin, degrees | at least 60 | 84.3 | 85.9 | 84.8 | 83.7 | 83.6 |
+| bias after a supply ramp, over its DC value | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| bias current after the ramp, uA | at least 1 | 26.3 | 18.2 | 25.9 | 27.0 | 39.7 |
+| start-up leg after the ramp, % | at most 1 | 0.0002 | 0.039 | 0.0002 | 0.0003 | 0.0005 |
+| input-referred noise, 1 MHz to 1.2 GHz, uV (stretch) | at most 300 | 152 | 140 | 186 | 126 | 168 |
+| model bandwidth against the transistors, % | at most 10 | not built | | | | |
 
-Open items, each with its figure and reason, are listed in `signoff/pending`. The crossings
-(passives against transistors, fast and hot at low supply) were run once outside CI and are
-recorded in `doc/crossings.md`.
+Offset and power are specified at tt only. The start-up figures are the worse of the 1 us
+and 1 ms ramps. The operating-point rules that these rows rest on are the project's own rows
+in the same run:
+
+| rule, V | limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_lowr |
+|---|---|---|---|---|---|---|
+| stage-1 tail Vds over Vdsat | at least 0.05 | 0.258 | 0.268 | 0.238 | 0.283 | 0.185 |
+| stage-2 tail Vds over Vdsat | at least 0.05 | 0.447 | 0.383 | 0.230 | 0.669 | 0.121 |
+| buffer sink Vds over Vdsat at DC | at least 0.2 | 0.622 | 0.542 | 0.374 | 0.862 | 0.251 |
+| OTA input ceiling over the sensed output | at least 0.05 | 0.286 | 0.062 | 0.365 | 0.215 | 0.416 |
+| bias core Vds over Vdsat, least device | at least 0.1 | 0.185 | 0.111 | 0.183 | 0.149 | 0.114 |
+
+Open items, each with its reason, are listed in `signoff/pending`. The remaining crossings
+(fast and cold with high R, fast and hot at 1.62 V) and the 30 mismatch samples at
+ss_hot_lowr and ff_cold were run outside CI and are recorded in `doc/crossings.md`.
 
 ![Gain and group delay at tt](doc/ac_tt.png)
 
 ![PAM4 output eye at tt](doc/pam4_tt.png)
+
+![Gain stage layout](doc/gain_stage_layout.png)
 
 ## Sign-off
 
@@ -69,25 +90,30 @@ Two commands do all the set-up on a fresh machine with the tools and the SKY130 
 `$PDK_ROOT`:
 
 ```
-make          # netlists, the ac, thd and pam4 benches at tt, and the plots in doc/
+make          # netlists, the gain stage's layout, the ac, thd and pam4 benches at tt, and the plots in doc/
 make test     # tests of the budget script, the THD and RLM measurements and the PAM4 pattern
 ```
 
 `make` installs gnuplot-nox from Debian's packages when it is missing. Other targets are
-`make signoff` (the whole sign-off run), `make budget` (the error budget from the peaking
-equations), `make crossings` (the crossing runs) and `make pattern` (regenerates the PAM4
-pattern files). CI runs `.ci/run`.
+`make layout` (the gain stage's GDS from its Magic script), `make layout-png` (redraws
+`doc/gain_stage_layout.png` with KLayout's Python module from `$PYTHON_EXE`), `make signoff`
+(the whole sign-off run), `make budget` (the first release's error budget from the peaking
+equations, whose stage model predates the degenerated stages and is not yet updated),
+`make crossings` (the crossing runs), `make mismatch` (30 offset samples at ss_hot_lowr and
+ff_cold) and `make pattern` (regenerates the PAM4 pattern files). CI runs `.ci/run`, which
+installs the Debian packages it uses when they are missing.
 
 ## Contents
 
 | path | contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics: gain_stage, out_buffer, bias_cgm, offset_integrator, offset_aux |
+| `layout/` | the gain stage's Magic Tcl script and the script that draws its PNG |
 | `spice/` | hand-written levels above: coil, oveline_core, oveline |
-| `benches/` | ngspice decks: ac, thd, pam4, power, offset, loop, startup, noise; the PAM4 pattern and its generator |
+| `benches/` | ngspice decks: ac, thd, pam4, power, offset, loop, startup, noise, and stage for the drawn gain stage; the PAM4 pattern and its generator |
 | `measure/` | THD and RLM measurements, and the post scripts that the sign-off runs after thd and pam4 |
 | `budget/` | error budget from the shunt-peaking equations |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations of the amplifier and of the drawn gain stage, the locked limits and the pending list |
 | `crossings/` | configuration for the crossing runs, outside CI |
 | `tests/` | tests of our own measurements and scripts, their inputs and the planted faults |
 | `doc/` | design review table, design failures, crossings and plots |
@@ -96,7 +122,7 @@ pattern files). CI runs `.ci/run`.
 
 | cell | ports |
 |---|---|
-| gain_stage | vdd vss inp inn outp outn lp ln vbn vbp |
+| gain_stage | vss inp inn outp outn lp ln vbn |
 | out_buffer | vdd vss inp inn outp outn vbn |
 | bias_cgm | vdd vss vbn vbp vref |
 | offset_integrator | vdd vss sp sn ctl vbp |
@@ -106,4 +132,4 @@ pattern files). CI runs `.ci/run`.
 | oveline | vdd vss inp inn outp outn |
 
 The stage is non-inverting (inp up gives outp up). The bias gives Iunit = 25 uA at tt, and
-every sink is nfet_01v8 at L = 0.5 with 5 um of width for each Iunit.
+every sink is nfet_01v8 at L = 0.5 with 12.5 um of width for each Iunit.

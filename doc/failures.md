@@ -59,3 +59,81 @@ the ngspice runs of the earlier cut, made in scratch folders that are not kept.
   pair's drains too low for ctl to rise to vref.
 - **Fix:** each sense line has a 565 kohm pull-up to vdd beside its 186 kohm series resistor,
   which lifts the OTA inputs by a quarter of the distance to vdd.
+
+## First cut stopped working at ss_hot_lowr
+
+- **Seen:** at ss, 100 C, 1.62 V with low R the gain was 5.8 dB, both tails and the buffer
+  sink were in triode and the loop never crossed unity (crossings run of the first cut).
+- **Cause:** the square-law constant-gm core gave 45.2 uA there, 1.8 times tt, and every
+  I x R drop grew with it. The fixed bleed could not follow.
+- **Fix:** degenerated split-tail stages at V_R = 0.35 V, the bias core moved to the pair's
+  inversion level (current 1.5 times tt there), wider sinks and a deep n-well follower. The
+  stage-2 tail keeps 0.124 V and the sink 0.242 V at ss_hot_lowr
+  (`signoff sim signoff/oveline.toml ac --corner ss_hot_lowr`).
+
+## Gain spread with the pair at L = 0.15 um
+
+- **Seen:** with degeneration near T = 0.7 and the pair at L = 0.15 um, the gain ran from
+  11.7 dB (ff, 100 C, 1.62 V) to 14.5 dB (ff_cold), 2.8 dB over the corners and crossings.
+- **Cause:** the short pair's output conductance moved with process (0.77 mS at tt against
+  1.33 mS at ff_cold a side), and the load saw RL in parallel with it.
+- **Fix:** pair at L = 0.18 um, which gave a 1.6 dB spread at the same sizes.
+- Figures from scratch ngspice runs of a sized copy of the core, not kept.
+
+## Gain rose at cold with the square-law core
+
+- **Seen:** with the pair near gm/Id = 13 (moderate inversion) the gain still rose about
+  1.1 dB from tt to ff_cold, and ss_hot_lowr left the stage-2 tail 28 mV in triode.
+- **Cause:** the core's unit (4/2 um at 25 uA) sat in strong inversion and the pair did not,
+  so the pair's gm/Id rose at cold while the core's current followed the square law.
+- **Fix:** core unit 16/2 um (M2 64/2 um) with Rb shortened to L = 11.2 um for 25 uA. The gain
+  spread over the corners and crossings fell to 0.9 dB, and the current at ss_hot_lowr fell
+  from 1.8 to 1.5 times tt.
+- Figures from scratch ngspice runs of a sized copy of the core, not kept.
+
+## Bias core cascode in triode at ss_hot_lowr
+
+- **Seen:** the review of the sizing showed that the core's margin rests on its pfet mirror.
+  On the cell the cascode MC2 had -65 mV over its Vdsat at ss_hot_lowr (row core_headroom).
+- **Cause:** the pfet diode needs about 1.03 V at 1.62 V and 100 C, which pulls pg down to
+  0.59 V, while the cascode bias vc stayed at 1.32 V.
+- **Fix:** core pfet copies 40/4 um and the vc diode 3.25/4 um. Every core device now keeps
+  at least 0.11 V (`signoff sim signoff/oveline.toml ac` at the five corners, and the
+  crossings configuration at its two).
+
+## Follower Vgs too high for the new output common mode
+
+- **Seen:** with the first cut's 28/0.35 um follower in a deep n-well, Vgs was 0.89 V at tt
+  and 1.04 V at ss_hot_lowr, and the OTA could not balance with the output near 0.27 V at
+  ss_hot.
+- **Cause:** 52 uA/um in the follower.
+- **Fix:** 84/0.25 um, Vgs 0.73 V at tt and 0.785 V at ss_hot_lowr. The coils are refitted
+  to the larger stage-2 node.
+- Figures before the fix from scratch ngspice runs, not kept.
+
+## OTA input ceiling below the output common mode
+
+- **Seen:** once the gain stages were degenerated, the output common mode rose to 0.72 V at
+  tt, 0.61 V at ss_cold and 0.94 V at ff_cold, and ota_margin_v fell to -0.04 V at tt,
+  -0.18 V at ss_cold, -0.10 V at ff_cold and -0.015 V at ss_hot_lowr. At ss_hot_lowr the pair
+  also sat at the other end of its range. Its ctl-side drain was at Vdsat, the loop gain at
+  low frequency was 6 dB and ctl stayed 46 mV above vref.
+- **Cause:** the pair drains sat at ctl, which must settle at vref (0.9 to 1.06 V), so the
+  tail node had a floor near 1.15 V. The pull-up that lifted the inputs above that floor
+  pushed them into the ceiling of a tail mirrored from vbp, whose Vdsat is 0.25 to 0.41 V.
+  With the output common mode spread from 0.38 to 1.0 V, no sense divider fitted both ends.
+- **Fix:** the OTA output now drives ctl through an LVT source follower, which holds the pair
+  drains 0.27 to 0.67 V below ctl. The tail is one pfet on the cell's own weak-inversion bias
+  (Vdsat 40 to 70 mV), the pull-up is weakened from a quarter to a fifth, and the mirror is two
+  3 / 20 um devices in series a side. A 0.5 pF capacitor holds ctl at AC ground, because the
+  follower alone let stage 1 couple into ctl through the aux pair and raised the group-delay
+  variation at ff_cold from 8.0% to 10.6%. ota_margin_v is now 0.063 V at ss_cold and 0.18 to
+  0.48 V at the other corners and crossings. The loop gain at 10 Hz is 40.9 dB at ss_cold and
+  42.5 to 45.7 dB elsewhere, with 84 to 86 degrees of phase margin.
+- Figures before the fix from `signoff sim signoff/oveline.toml ac loop` on the previous
+  schematic, and from a scratch operating-point run at ss_hot_lowr, not kept. Figures after
+  it from the same command at the five corners (build/signoff/helper_ota), from
+  `signoff sim crossings/crossings.toml ac loop` at ff_cold_highr and ff_hot_lowv
+  (build/signoff/helper_ota_x), and for the offset from `signoff sim signoff/oveline.toml
+  offset --corner tt --samples 30` (build/signoff/helper_ota_off), which gives a mean of
+  -0.42 mV and a sigma of 1.51 mV.
