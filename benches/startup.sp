@@ -1,7 +1,8 @@
 * Oveline bias_cgm start-up after a supply ramp from 0 V
 .param tramp=1e-6
-* The bias settles within 0.3 us of the ramp end at every corner (time constant near 0.1 us with
-* the vbn load), so 20 us is well over five time constants.
+* The bias comes within 1% of its final current 0.72 us after a 1 us ramp at ss_cold, the
+* slowest corner (time constant near 0.16 us with the 15 pF vbn load), so 20 us is well over
+* five time constants.
 .param tsettle=20e-6
 
 * SUPPLY AND DUT
