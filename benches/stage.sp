@@ -15,13 +15,13 @@ rsn srcn inn 50
 
 * STAGE UNDER TEST
 xs1 0 inp inn o1p o1n l1p l1n vbn gain_stage
-xl1p vdd l1p coil l=7.5n
-xl1n vdd l1n coil l=7.5n
+xl1p vdd l1p coil l={l_stage1}
+xl1n vdd l1n coil l={l_stage1}
 
 * NEXT STAGE AS LOAD
 xs2 0 o1p o1n o2p o2n l2p l2n vbn gain_stage
-xl2p vdd l2p coil l=4.55n
-xl2n vdd l2n coil l=4.55n
+xl2p vdd l2p coil l={l_stage2}
+xl2n vdd l2n coil l={l_stage2}
 
 .control
 save v(o1p) v(o1n)

@@ -3,3 +3,7 @@
 l1 a mid {l}
 r1 mid b {2*3.14159265*1.5e9*l/5}
 .ends coil
+
+* STAGE COILS
+* Fitted on the extracted stages, see oveline_core.
+.param l_stage1=7.5n l_stage2=4.55n

@@ -15,12 +15,12 @@ xbuf vdd vss o2p o2n outp outn vbn out_buffer
 * COILS
 * The extracted stages show 255 fF on stage 1 and 155 fF on stage 2 behind 319 ohm at
 * 200 MHz (tt, coils shorted), so m = 3.1 would take 8.4 and 5.1 nH. Those left 9.7% of delay
-* variation at ff_cold, where low R lowers m. Both coils are 0.89 of that (m = 3.5 at tt),
-* which holds every corner under 7.2%.
-xl1p vdd l1p coil l=7.5n
-xl1n vdd l1n coil l=7.5n
-xl2p vdd l2p coil l=4.55n
-xl2n vdd l2n coil l=4.55n
+* variation at ff_cold, where low R lowers m. l_stage1 and l_stage2 in coil.spice are 0.89 of
+* that, 7.5 and 4.55 nH (m = 3.5 at tt), which holds every corner under 7.2%.
+xl1p vdd l1p coil l={l_stage1}
+xl1n vdd l1n coil l={l_stage1}
+xl2p vdd l2p coil l={l_stage2}
+xl2n vdd l2n coil l={l_stage2}
 
 * OFFSET LOOP
 xint vdd vss outp outn ctl_o vbp offset_integrator
