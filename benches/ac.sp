@@ -23,10 +23,12 @@ cln outn 0 150f
 * current and gives the tail's Vdsat.
 et1 nt1 0 xdut.xcore.xs1.sp 0 1
 vt1 nt1 dt1 0
-xt1 dt1 xdut.xcore.vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=500 nf=40 ad=72.5 as=76.125 pd=511.6 ps=537.18
+xt1 dt1 xdut.xcore.vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=500 nf=40 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 et2 nt2 0 xdut.xcore.xs2.sp 0 1
 vt2 nt2 dt2 0
-xt2 dt2 xdut.xcore.vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=500 nf=40 ad=72.5 as=76.125 pd=511.6 ps=537.18
+xt2 dt2 xdut.xcore.vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=500 nf=40 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 
 .control
 save all @m.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xt2.msky130_fd_pr__nfet_01v8[vdsat]
