@@ -27,19 +27,18 @@ xint vdd vss outp outn ctl_o vbp offset_integrator
 xaux vss ctl_i vref o1p o1n vbn offset_aux
 
 * WIRE LOADS
-* Estimates for the routes between cells: 10 fF stage to stage, 20 fF out to the coils beside
-* the core, 15 fF to the output pins, 5 fF on the loop lines. The drawn gain stage carries its
-* own wiring in its extraction, and none of these lies inside it.
-cw1p o1p vss 10f
-cw1n o1n vss 10f
-cw2p o2p vss 10f
-cw2n o2n vss 10f
-cwl1p l1p vss 20f
-cwl1n l1n vss 20f
-cwl2p l2p vss 20f
-cwl2n l2n vss 20f
-cwop outp vss 15f
-cwon outn vss 15f
-cwco ctl_o vss 5f
-cwci ctl_i vss 5f
+* Estimates from coil.spice. The drawn gain stage carries its own wiring in its extraction, and
+* none of these lies inside it.
+cw1p o1p vss {c_stage}
+cw1n o1n vss {c_stage}
+cw2p o2p vss {c_stage}
+cw2n o2n vss {c_stage}
+cwl1p l1p vss {c_coil}
+cwl1n l1n vss {c_coil}
+cwl2p l2p vss {c_coil}
+cwl2n l2n vss {c_coil}
+cwop outp vss {c_pin}
+cwon outn vss {c_pin}
+cwco ctl_o vss {c_loop}
+cwci ctl_i vss {c_loop}
 .ends oveline_core
