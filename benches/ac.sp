@@ -75,7 +75,8 @@ let core_margin_v = min(core_margin_v, margin)
 
 let itail1_ma = 1e3 * itail1
 echo "itail1_ma = $&itail1_ma"
-echo "rl_ohm = $&rl"
+let rl_ohm = rl
+echo "rl_ohm = $&rl_ohm"
 echo "vr1_v = $&vr1_v"
 echo "vr2_v = $&vr2_v"
 echo "drop1_v = $&drop1_v"
