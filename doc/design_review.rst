@@ -181,8 +181,9 @@ otherwise. Rows marked open stand in ``signoff/pending``.
        capacitance after extraction raises m further and the delay then falls off,
        10.8% at ff_cold_highr with 60 fF more on each node.
      - Medium
-     - Coils at m = 3.1 on the measured node capacitance (6.7 and 4.2 nH), refitted on the
-       extracted stages.
+     - Coils refitted on the extracted stages' node capacitance. m = 3.1 there would take
+       8.4 and 5.1 nH; 0.89 of that, 7.5 and 4.55 nH (m = 3.5 at tt), keeps ff_cold under
+       7.2%.
      - Row gd_var at every corner, extracted; ff_cold_highr in ``make crossings``.
      - Met. 7.18% at ss_hot_lowr, the worst. Crossings in doc/crossings.md.
    * - 23
