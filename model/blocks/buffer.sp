@@ -1,0 +1,32 @@
+* Oveline model fit: output buffer driven at stage 2's output common mode, loaded by the pins
+* and the offset integrator's sense inputs
+.include ../../spice/coil.spice
+.param o2_cm=1.44
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+xbias vdd 0 vbn vbp vref bias_cgm
+
+* DRIVE
+vcm cm 0 {o2_cm}
+vin vd 0 dc 0 ac 1
+esp o2p cm vd 0 0.5
+esn o2n cm vd 0 -0.5
+
+* BUFFER AND LOAD
+xbuf vdd 0 o2p o2n outp outn vbn out_buffer
+cop outp 0 {150f + c_pin}
+con outn 0 {150f + c_pin}
+xint vdd 0 outp outn ctl vbp offset_integrator
+cwc ctl 0 {c_loop}
+
+.control
+save v(outp) v(outn)
+op
+let out_cm_v = (v(outp) + v(outn)) / 2
+echo "out_cm_v = $&out_cm_v"
+ac dec 100 1e6 20e9
+let h = v(outp) - v(outn)
+wrdata buffer_ac.txt h
+.endc
+.end

@@ -1,0 +1,53 @@
+* Oveline model fit: offset loop opened at the sensed output, integrator and aux pair on
+* stage 1's loads
+.include ../../spice/coil.spice
+.param out_cm=0.71
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+xbias vdd 0 vbn vbp vref bias_cgm
+
+* SENSE DRIVE
+vcm cm 0 {out_cm}
+vsd sd 0 dc 0 ac 1
+esp outp cm sd 0 0.5
+esn outn cm sd 0 -0.5
+
+* INTEGRATOR AND AUX PAIR
+xint vdd 0 outp outn ctl vbp offset_integrator
+cwc ctl 0 {c_loop}
+xaux 0 ctl vref o1p o1n vbn offset_aux
+
+* STAGE 1 AS THE AUX LOAD
+vcmi cmi 0 1.2
+rsp cmi inp 50
+rsn cmi inn 50
+xs1 0 inp inn o1p o1n l1p l1n vbn gain_stage
+xl1p vdd l1p coil l={l_stage1}
+xl1n vdd l1n coil l={l_stage1}
+cw1p o1p 0 {c_stage}
+cw1n o1n 0 {c_stage}
+cwl1p l1p 0 {c_coil}
+cwl1n l1n 0 {c_coil}
+
+.control
+save v(ctl) v(vref) v(o1p) v(o1n)
+
+* BALANCE
+* The integrator's own DC gain would rail ctl on a few millivolts of systematic offset, so the
+* sense input is first set where ctl meets vref and the aux pair is balanced.
+dc vsd -0.02 0.02 0.0002
+let unbalance = v(ctl) - v(vref)
+meas dc balance when unbalance=0
+let sense_balance_mv = 1e3 * balance
+echo "sense_balance_mv = $&sense_balance_mv"
+alter vsd dc = $&balance
+op
+let ctl_unbalance_mv = 1e3 * (v(ctl) - v(vref))
+echo "ctl_unbalance_mv = $&ctl_unbalance_mv"
+ac dec 20 1 1e8
+let gint = v(ctl)
+let gaux = (v(o1p) - v(o1n)) / v(ctl)
+wrdata loop_ac.txt gint gaux
+.endc
+.end
