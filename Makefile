@@ -4,10 +4,14 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/oveline.toml
 SIM := build/signoff/oveline.sim
+SIGNOFF_RUN := build/signoff/oveline
+CORNERS := tt ss_cold ss_hot ff_cold ss_hot_lowr
+DATASHEET_PLOTS := ac pam4 offset startup loop
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout layout-png ac thd pam4 plots test signoff pattern budget setup crossings mismatch clean
+.PHONY: all netlist layout layout-png ac thd pam4 plots test signoff pattern budget setup crossings mismatch clean \
+  model model-parameters datasheet $(DATASHEET_PLOTS:%=ds-%)
 all: plots
 
 # SET-UP
@@ -52,6 +56,25 @@ signoff: netlist
 
 test:
 	tclsh tests/all.tcl
+
+# REAL-NUMBER MODEL
+# The model bench fits the model at tt. model-parameters copies the parameter files that the
+# last whole sign-off run fitted at every corner into model/corners/.
+model: netlist layout
+	signoff sim $(CONFIG) model --corner tt
+
+model-parameters:
+	for corner in $(CORNERS); do \
+	  cp $(SIGNOFF_RUN)/spec/model/$$corner/oveline_$$corner.par model/corners/$$corner.par || exit 1; \
+	done
+
+# DATASHEET
+# Curves and tables from the last whole sign-off run
+datasheet: $(DATASHEET_PLOTS:%=ds-%)
+	tclsh doc/datasheet.tcl $(SIGNOFF_RUN)
+
+$(DATASHEET_PLOTS:%=ds-%): ds-%: setup
+	gnuplot -e "run='$(SIGNOFF_RUN)'" plots/ds_$*.gp
 
 budget:
 	tclsh budget/budget.tcl

@@ -29,5 +29,6 @@ let pm_deg = 180 + phase_ugf
 let ugf_khz = ugf/1e3
 echo "pm_deg = $&pm_deg"
 echo "ugf_khz = $&ugf_khz"
+wrdata loop_curve.txt magnitude phase
 .endc
 .end

@@ -39,5 +39,7 @@ let leg_pct = 100 * abs(v(xb.sen)[last]) / v(xb.src)[last] * rb_over_rs
 echo "iref_ratio = $&iref_ratio"
 echo "iref_ua = $&iref_ua"
 echo "leg_pct = $&leg_pct"
+let iref_wave_ua = 1e6 * i(vmeas)
+wrdata startup_wave.txt iref_wave_ua v(vdd)
 .endc
 .end
