@@ -137,3 +137,46 @@ the ngspice runs of the earlier cut, made in scratch folders that are not kept.
   (build/signoff/helper_ota_x), and for the offset from `signoff sim signoff/oveline.toml
   offset --corner tt --samples 30` (build/signoff/helper_ota_off), which gives a mean of
   -0.42 mV and a sigma of 1.51 mV.
+
+## Model fit: stage 1's block run without the buffer
+
+- **Seen:** the product of the three block responses gave a -3 dB frequency of 2.52 GHz at tt,
+  against 2.36 GHz for the whole amplifier on the same netlists.
+- **Cause:** stage 1's load is stage 2's input capacitance, which holds Cgd times stage 2's
+  gain. In the first block run stage 2 drove only its coils, so its gain at high frequency and
+  with it stage 1's load were those of an unloaded stage.
+- **Fix:** stage 1's block run carries stage 2 with its coils and the buffer with its pin
+  loads. The product then gives 2.357 GHz against 2.359 GHz at tt, and within 0.1% at the
+  other four corners.
+- Figures from `tclsh model/fit.tcl` run by hand in a scratch folder with signoff's tt header,
+  not kept. Figures after it from `signoff sim signoff/oveline.toml model` at the five
+  corners (build/signoff/main_model).
+
+## Model fit: low-order rational fits of stage 1
+
+- **Seen:** a linear fit (Sanathanan-Koerner iteration) of one zero over a pole pair to the
+  complex response of stage 1 gave a right-half-plane zero, and the same fit on |H|² gave no
+  real pole pair. At ff_cold the first fit that did converge put a zero at 0.97 GHz beside a
+  pole at 1.03 GHz.
+- **Cause:** stage 1's response has a shoulder near 4 GHz, where stage 2's input admittance
+  turns resistive, and parasitic poles beyond 10 GHz that add phase long before they take
+  magnitude. One zero over two poles cannot follow both, and a linear fit trades the excess
+  phase for a zero on the wrong side.
+- **Fix:** each section is fitted to its complex response with an excess delay beside it
+  (not part of the model), by a simplex search on the logarithms of the zero, the pole
+  frequency and Q, from four starting points, with Q held at 0.3 or above so that both poles
+  of a real pair stay within a factor of 9. The largest magnitude error in the fit band is
+  2.2% at tt, and the model's bandwidth is within 0.7% of the transistors' at every corner.
+  The ff_cold fit still keeps the doublet near 1 GHz, whose tail is under 0.3% of a step
+  after one PAM4 symbol.
+- Figures from scratch runs of measure/modelfit.tcl on the block runs above, not kept.
+
+## ac bench: rl_ohm missing from the sign-off run
+
+- **Seen:** the line `echo "rl_ohm = $&rl"` printed in a plain ngspice run, but was missing
+  from the deck that signoff wrote (run.sp), so RL never reached the report.
+- **Cause:** not found. signoff drops that one line when it writes the deck; the other echo
+  lines, which print variables named as their figures, pass.
+- **Fix:** the bench copies rl into a vector named rl_ohm and echoes that. It now prints
+  rl_ohm = 340.76 at tt in `signoff sim signoff/oveline.toml ac --corner tt`
+  (build/signoff/main_ac).
