@@ -11,7 +11,7 @@ DATASHEET_PLOTS := ac pam4 offset startup loop
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlist layout layout-png ac thd pam4 plots test signoff pattern budget setup crossings mismatch clean \
-  model model-parameters datasheet $(DATASHEET_PLOTS:%=ds-%)
+  model model-parameters datasheet $(DATASHEET_PLOTS:%=ds-%) long-pam4 linearity
 all: plots
 
 # SET-UP
@@ -92,3 +92,12 @@ crossings: netlist
 
 mismatch: netlist
 	signoff sim $(CONFIG) offset --corner ss_hot_lowr,ff_cold --samples 30 --out build/signoff/mismatch
+
+# LONG RECORDS ON THE MODEL, OUTSIDE CI
+# Records too long for the transistor benches, on the model at every corner, into build/long/
+long-pam4:
+	tclsh model/long_pam4.tcl -corners "$(CORNERS)"
+
+linearity: setup
+	tclsh model/linearity.tcl -corners "$(CORNERS)"
+	gnuplot plots/ds_linearity.gp

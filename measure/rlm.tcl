@@ -156,3 +156,95 @@ proc rlm::sample_symbols {times values symbols t0 ui {steps 64}} {
     }
     return $best
 }
+
+# The three vertical eye openings {lower middle upper}: lowest sample of the level above
+# minus highest sample of the level below.
+proc rlm::eyes {symbols samples} {
+    if {[llength $symbols] != [llength $samples]} {
+        error "rlm: [llength $symbols] symbols against [llength $samples] samples"
+    }
+    set low {Inf Inf Inf Inf}
+    set high {-Inf -Inf -Inf -Inf}
+    foreach symbol $symbols sample $samples {
+        if {$symbol ni {0 1 2 3}} {
+            error "rlm: symbol \"$symbol\" is not 0..3"
+        }
+        if {![wave::finite $sample]} {
+            error "rlm: sample is not a finite number: \"$sample\""
+        }
+        if {$sample < [lindex $low $symbol]} {
+            lset low $symbol $sample
+        }
+        if {$sample > [lindex $high $symbol]} {
+            lset high $symbol $sample
+        }
+    }
+    foreach symbol {0 1 2 3} {
+        if {[lindex $low $symbol] == Inf} {
+            error "rlm: no sample of symbol $symbol"
+        }
+    }
+    lmap i {0 1 2} {
+        expr {[lindex $low [expr {$i + 1}]] - [lindex $high $i]}
+    }
+}
+
+# Best sampling phase on a record that the bench wrote on a uniform grid of per_ui points a
+# UI from t0, the start of symbol 0 at the input. Symbol k is read at point per_ui k + j for
+# j from 0 to phases - 1, and the j whose smallest eye is widest is kept (the earliest on a
+# tie). The search starts at the symbol's start, the earliest that the output can show it.
+# Returns a dict: phase (j), delay (s after the
+# symbol start), samples, eyes.
+proc rlm::grid_sample {times values symbols t0 ui {per_ui 32} {phases 64}} {
+    foreach {name value} [list per_ui $per_ui phases $phases] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "rlm: $name must be a positive integer, got \"$value\""
+        }
+    }
+    foreach {name value} [list t0 $t0 ui $ui] {
+        if {![wave::finite $value]} {
+            error "rlm: $name is not a finite number: \"$value\""
+        }
+    }
+    if {!($ui > 0.0)} {
+        error "rlm: ui must be positive, got $ui"
+    }
+    set count [llength $times]
+    if {$count != [llength $values]} {
+        error "rlm: $count times against [llength $values] values"
+    }
+    if {[llength $symbols] == 0} {
+        error "rlm: no symbols"
+    }
+
+    set step [expr {$ui/$per_ui}]
+    set i 0
+    foreach t $times {
+        if {abs($t - $t0 - $i*$step) > 1e-3*$step} {
+            error "rlm: point $i at $t s is off the grid of [format %.6g [expr {$step*1e12}]] ps from t0 = $t0 s"
+        }
+        incr i
+    }
+    set needed [expr {$per_ui*([llength $symbols] - 1) + $phases}]
+    if {$count < $needed} {
+        error "rlm: $count grid points do not cover [llength $symbols] symbols and $phases phases ($needed needed)"
+    }
+
+    set best {}
+    set best_opening -Inf
+    for {set j 0} {$j < $phases} {incr j} {
+        set samples {}
+        set k 0
+        foreach symbol $symbols {
+            lappend samples [lindex $values [expr {$j + $per_ui*$k}]]
+            incr k
+        }
+        set eyes [eyes $symbols $samples]
+        set opening [tcl::mathfunc::min {*}$eyes]
+        if {$opening > $best_opening} {
+            set best_opening $opening
+            set best [dict create phase $j delay [expr {$j*$step}] samples $samples eyes $eyes]
+        }
+    }
+    return $best
+}

@@ -199,8 +199,11 @@ Each curve's title names the run that made it and the netlists that it simulated
 
 ### THD against output swing
 
-This curve is not made yet. It will come from the real-number model with `make linearity`,
-because a transistor-level sweep is too long for the sign-off run.
+This curve comes from the real-number model with `make linearity`, because a transistor-level
+sweep is too long for the sign-off run. `doc/long_records.md` gives the sweep at every corner
+and compares it with the transistors' THD at 400 mVppd and 250 MHz.
+
+![THD against output swing at tt, from the model](ds_linearity.png)
 
 ## Coils
 
