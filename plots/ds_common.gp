@@ -3,7 +3,8 @@ if (!exists("run")) {
     exit error "no run folder: give -e \"run='build/signoff/oveline'\""
 }
 if (!exists("origin")) {
-    origin = "signoff run"
+    release = system(sprintf("grep -c '^ \"release\": true' '%s/report.json' 2>/dev/null", run))
+    origin = (release eq "1") ? "signoff release run" : "signoff run"
 }
 stages = "extracted gain stages, other cells schematic"
 

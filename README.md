@@ -15,6 +15,11 @@ multiplier biases everything, with its core at the pair's inversion level so the
 follows it over temperature. An offset loop senses the output, integrates on a MIM capacitor
 and steers an auxiliary pair on stage 1's loads.
 
+A timed real-number SystemVerilog model (`model/oveline.sv`) serves the lane's simulations.
+Its parameters are fitted at each corner from runs of the blocks on the transistors, and its
+bandwidth agrees with the whole amplifier's within 0.7%. The datasheet for users is
+`doc/datasheet.md`.
+
 ```
              coils to vdd (outside the core)
                l1p l1n             l2p l2n
@@ -29,13 +34,14 @@ and steers an auxiliary pair on stage 1's loads.
 
 ## Results
 
-All figures are from `signoff run signoff/oveline.toml`, run on this tree. Both gain stages
-are simulated from the extraction of their drawn layout. The bias, buffer and offset-loop
-cells are simulated from their schematics with junction areas, and the routes between cells
-carry estimated wire loads. signoff's own table calls every row "met on the schematic",
-because not every block is drawn. The last line of that run was `SIGNOFF OPEN`, with only the
-model's row open. `signoff run signoff/gain_stage.toml` ended in `SIGNOFF PASS`: zero DRC
-errors, an LVS match, and its stage rows met on the extracted cell.
+All figures are from the release run, `signoff run signoff/oveline.toml --release`, on this
+tree. Both gain stages are simulated from the extraction of their drawn layout. The bias,
+buffer and offset-loop cells are simulated from their schematics with junction areas, and the
+routes between cells carry estimated wire loads. signoff's own table calls every row "met on
+the schematic", because not every block is drawn. The model's row compares the model with
+the same transistor netlists. The last line of the release run was `SIGNOFF PASS`.
+`signoff run signoff/gain_stage.toml --release` ended in `SIGNOFF PASS`: zero DRC errors, an LVS match,
+and its stage rows met on the extracted cell.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_lowr |
 |---|---|---|---|---|---|---|
@@ -53,7 +59,7 @@ errors, an LVS match, and its stage rows met on the extracted cell.
 | bias current after the ramp, uA | at least 1 | 26.3 | 18.2 | 25.9 | 27.0 | 39.7 |
 | start-up leg after the ramp, % | at most 1 | 0.0002 | 0.039 | 0.0002 | 0.0003 | 0.0005 |
 | input-referred noise, 1 MHz to 1.2 GHz, uV (stretch) | at most 300 | 152 | 140 | 186 | 126 | 168 |
-| model bandwidth against the transistors, % | at most 10 | not built | | | | |
+| model bandwidth against the transistors, % | at most 10 | 0.63 | 0.36 | 0.32 | 0.56 | 0.62 |
 
 Offset and power are specified at tt only. The start-up figures are the worse of the 1 us
 and 1 ms ramps. The operating-point rules that these rows rest on are the project's own rows
@@ -67,9 +73,10 @@ in the same run:
 | OTA input ceiling over the sensed output | at least 0.05 | 0.286 | 0.062 | 0.365 | 0.215 | 0.416 |
 | bias core Vds over Vdsat, least device | at least 0.1 | 0.185 | 0.111 | 0.183 | 0.149 | 0.114 |
 
-Open items, each with its reason, are listed in `signoff/pending`. The remaining crossings
-(fast and cold with high R, fast and hot at 1.62 V) and the 30 mismatch samples at
-ss_hot_lowr and ff_cold were run outside CI and are recorded in `doc/crossings.md`.
+`signoff/pending` is empty. The remaining crossings (fast and cold with high R, fast and hot
+at 1.62 V) and the 30 mismatch samples at ss_hot_lowr and ff_cold were run outside CI and are
+recorded in `doc/crossings.md`. The long PAM4 record and the THD sweep against swing and
+frequency run on the model and are recorded in `doc/long_records.md`.
 
 ![Gain and group delay at tt](doc/ac_tt.png)
 
@@ -79,10 +86,12 @@ ss_hot_lowr and ff_cold were run outside CI and are recorded in `doc/crossings.m
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the build machine. It runs
+The project needs the `signoff` command and Icarus Verilog 13, both installed on the build
+machine (Debian's Icarus 12 cannot compile the model). It runs
 every bench at every locked corner and holds each figure to the specification's limits.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list, which is not a sign-off.
+failed is on the pending list, which is not a sign-off. The release run,
+`signoff run signoff/oveline.toml --release`, ended in `SIGNOFF PASS`.
 
 ## Use
 
@@ -91,7 +100,9 @@ Two commands do all the set-up on a fresh machine with the tools and the SKY130 
 
 ```
 make          # netlists, the gain stage's layout, the ac, thd and pam4 benches at tt, and the plots in doc/
-make test     # tests of the budget script, the THD and RLM measurements and the PAM4 pattern
+make test     # the model's self-checking bench, and tests of the model fit, the THD, RLM and
+              # eye measurements, the long-record drivers, the datasheet generator, the budget
+              # script and the PAM4 pattern
 ```
 
 `make` installs gnuplot-nox from Debian's packages when it is missing. Other targets are
@@ -100,8 +111,12 @@ make test     # tests of the budget script, the THD and RLM measurements and the
 (the whole sign-off run), `make budget` (the first release's error budget from the peaking
 equations, whose stage model predates the degenerated stages and is not yet updated),
 `make crossings` (the crossing runs), `make mismatch` (30 offset samples at ss_hot_lowr and
-ff_cold) and `make pattern` (regenerates the PAM4 pattern files). CI runs `.ci/run`, which
-installs the Debian packages it uses when they are missing.
+ff_cold) and `make pattern` (regenerates the PAM4 pattern files). The model has its own:
+`make model` (the model bench at tt), `make model-parameters` (copies the parameter files
+fitted by the last whole sign-off run into `model/corners/`), `make long-pam4` and
+`make linearity` (the long records on the model), and `make datasheet` (the datasheet's
+curves and tables from the last whole sign-off run). CI runs `.ci/run`, which installs the
+Debian packages it uses when they are missing.
 
 ## Contents
 
@@ -111,12 +126,14 @@ installs the Debian packages it uses when they are missing.
 | `layout/` | the gain stage's Magic Tcl script and the script that draws its PNG |
 | `spice/` | hand-written levels above: coil, oveline_core, oveline |
 | `benches/` | ngspice decks: ac, thd, pam4, power, offset, loop, startup, noise, and stage for the drawn gain stage; the PAM4 pattern and its generator |
-| `measure/` | THD and RLM measurements, and the post scripts that the sign-off runs after thd and pam4 |
+| `model/` | the real-number model, its benches, the model bench's fit and block decks, the long-record drivers and the fitted parameters of each corner |
+| `measure/` | THD, RLM and eye measurements, the post scripts that the sign-off runs after thd and pam4, the model fit and the tone-response measurement |
+| `plots/` | gnuplot scripts of the curves in this file and in the datasheet |
 | `budget/` | error budget from the shunt-peaking equations |
 | `signoff/` | sign-off configurations of the amplifier and of the drawn gain stage, the locked limits and the pending list |
 | `crossings/` | configuration for the crossing runs, outside CI |
 | `tests/` | tests of our own measurements and scripts, their inputs and the planted faults |
-| `doc/` | design review table, design failures, crossings and plots |
+| `doc/` | datasheet and its table generator, design review table, design failures, crossings, long records and plots |
 
 ## Cell ports
 
