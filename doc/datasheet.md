@@ -196,6 +196,16 @@ Each curve's title names the run that made it and the netlists that it simulated
 
 ![Offset-loop gain and phase at the five corners](ds_loop.png)
 
+### Layout
+
+The gain stage is the one drawn cell, from `layout/gain_stage.tcl`. Its input pair (M1 to
+M4) is placed as a common-centroid row A B B A with a dummy at each end, and each tail has a
+dummy finger at either end. The cell covers 2211 um² (gain_stage.area_um2 from
+`signoff run signoff/gain_stage.toml --release`, which ended in `SIGNOFF PASS` with no DRC
+error and an LVS match). The bias, buffer and offset-loop cells are not drawn.
+
+![Gain stage layout](gain_stage_layout.png)
+
 ### THD against output swing
 
 This curve comes from the real-number model with `make linearity`, because a transistor-level
