@@ -1,5 +1,7 @@
-# Fits of the real-number model's parameters from block runs: rational transfer functions by
-# Sanathanan-Koerner iteration, the tanh limit of the forward path, and its 1 dB compression.
+# Fits of the real-number model's parameters from block runs: its sections by a simplex search
+# on their complex responses, the tanh limit of the forward path, and its 1 dB compression.
+
+source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval modelfit {
     variable pi 3.141592653589793
@@ -9,12 +11,7 @@ namespace eval modelfit {
 # ngspice wrdata: one row a point, the sweep variable then columns per vector. Returns the
 # rows as lists of numbers. The first column must rise strictly.
 proc modelfit::read_rows {path columns} {
-    if {![file readable $path]} {
-        error "modelfit: cannot read $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [wave::read_text $path "run file" modelfit]
     set rows {}
     set line_number 0
     foreach line [split $text \n] {
@@ -27,7 +24,7 @@ proc modelfit::read_rows {path columns} {
             error "modelfit: $path:$line_number: [llength $fields] columns, expected $columns"
         }
         foreach field $fields {
-            if {![string is double -strict $field] || [string tolower $field] in {nan inf -inf +inf}} {
+            if {![wave::finite $field]} {
                 error "modelfit: $path:$line_number: not a number: \"$field\""
             }
         }
@@ -219,10 +216,11 @@ proc modelfit::stage {response} {
     dict merge [section_from stage $gain [lrange $values 0 end-1]] $section_values
 }
 
-# gain/(1 + s/wp)
-proc modelfit::pole {response} {
+# gain/(1 + s/wp), searched within the bounds of kind. Returns the section with its excess
+# delay.
+proc modelfit::pole {response {kind pole}} {
     set gain [expr {hypot([lindex $response 1 0], [lindex $response 2 0])}]
-    set values [simplex [list modelfit::complex_cost pole $gain $response] \
+    set values [simplex [list modelfit::complex_cost $kind $gain $response] \
                     [list [expr {log([corner $response])}] 0.0] 0.5 400]
     dict set section_values delay_ps [lindex $values end]
     dict merge [section_from pole $gain [lrange $values 0 end-1]] $section_values
@@ -230,10 +228,7 @@ proc modelfit::pole {response} {
 
 # gain/(1 + s/wi) of the offset integrator, whose pole lies near a hundred hertz.
 proc modelfit::integrator {response} {
-    set gain [expr {hypot([lindex $response 1 0], [lindex $response 2 0])}]
-    set values [simplex [list modelfit::complex_cost integrator $gain $response] \
-                    [list [expr {log([corner $response])}] 0.0] 0.5 400]
-    section_from pole $gain [lrange $values 0 end-1]
+    dict remove [pole $response integrator] delay_ps
 }
 
 # Complex value of a stage or pole dict at frequency f, as {real imaginary}.

@@ -1,6 +1,8 @@
 # Tone lists printed by model/oveline_tones.sv: "tone FREQUENCY AMPLITUDE_IN GAIN_VV" lines.
 # A tone is kept as {frequency amplitude gain}.
 
+source [file join [file dirname [info script]] wave.tcl]
+
 namespace eval response {
     variable number {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
 }
@@ -37,12 +39,7 @@ proc response::parse {text where} {
 }
 
 proc response::read {path} {
-    if {[catch {open $path r} channel]} {
-        error "response: cannot read tone list: $channel"
-    }
-    set text [::read $channel]
-    close $channel
-    parse $text $path
+    parse [wave::read_text $path "tone list" response] $path
 }
 
 proc response::db {gain} {

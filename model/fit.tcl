@@ -28,9 +28,7 @@ proc spice_run {deck {params {}}} {
     global root dir env
     set name [file rootname [file tail $deck]]
     set source_dir [file dirname [file normalize $deck]]
-    set in [open $deck]
-    set lines [split [read $in] \n]
-    close $in
+    set lines [split [wave::read_text $deck deck fit] \n]
 
     set out [open [file join $dir $name.sp] w]
     puts $out [lindex $lines 0]
@@ -51,9 +49,7 @@ proc spice_run {deck {params {}}} {
         exec env SPICE_USERINIT_DIR=$dir ngspice -b [file join $dir $name.sp] \
             > [file join $dir $name.log] 2>@1
     } message]
-    set in [open [file join $dir $name.log]]
-    set text [read $in]
-    close $in
+    set text [wave::read_text [file join $dir $name.log] "ngspice log" fit]
     if {$status} {
         error "fit: ngspice failed on $name: $message"
     }
@@ -100,9 +96,7 @@ proc model_response {parameter_file} {
         exec vvp -n $binary +oveline_params=$parameter_file +tones=[file join $dir tones.txt] \
             > [file join $dir tones.log] 2>@1
     } message]
-    set in [open [file join $dir tones.log]]
-    set text [read $in]
-    close $in
+    set text [wave::read_text [file join $dir tones.log] "model log" fit]
     if {$status || [regexp -nocase {fatal|error} $text]} {
         error "fit: the model's tone run failed: $message"
     }
