@@ -17,7 +17,8 @@ and steers an auxiliary pair on stage 1's loads.
 
 A timed real-number SystemVerilog model (`model/oveline.sv`) serves the lane's simulations.
 Its parameters are fitted at each corner from runs of the blocks on the transistors, and its
-bandwidth agrees with the whole amplifier's within 0.7%. The datasheet for users is
+bandwidth agrees with the whole amplifier's within 0.7% (row model_bw of the release run
+below, model against the extracted gain stages and schematic cells). The datasheet for users is
 `doc/datasheet.md`.
 
 ```
