@@ -18,12 +18,12 @@ SIM_NETLIST := $(if $(filter schematic,$(SIM_STAGES)),--schematic)
 ifneq ($(filter-out extracted schematic,$(SIM_STAGES)),)
 $(error SIM_STAGES is extracted or schematic, not "$(SIM_STAGES)")
 endif
-DATASHEET_PLOTS := ac pam4 offset startup loop
+DATASHEET_PLOTS := ac pam4 offset startup loop wake
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlist layout layout-png ac thd pam4 ac-plot pam4-plot plots test signoff pattern budget budget-inputs setup \
-  crossings mismatch sensitivity clean model model-parameters datasheet $(DATASHEET_PLOTS:%=ds-%) long-pam4 linearity
+  crossings crossings-pd mismatch sensitivity clean model model-parameters datasheet $(DATASHEET_PLOTS:%=ds-%) long-pam4 linearity
 all: netlist layout ac-plot
 
 # SET-UP
@@ -131,6 +131,15 @@ crossings: $(NETLISTS) $(LAYOUT)
 	  --out build/signoff/crossings_high
 	signoff sim crossings/crossings.toml ac thd pam4 loop $(SIM_JOBS) --corner $(CROSSINGS) --at gsel=0 \
 	  --out build/signoff/crossings_low
+
+# Power-down at the crossings and at ff, 100 C and 1.98 V, the corner of most leakage
+crossings-pd: $(NETLISTS) $(LAYOUT)
+	signoff sim crossings/crossings.toml power $(SIM_JOBS) --corner $(CROSSINGS),ff_hot_highv --at pd=1 \
+	  --out build/signoff/crossings_pd
+	for case in 0 1 2; do \
+	  signoff sim crossings/crossings.toml wake $(SIM_JOBS) --corner $(CROSSINGS),ff_hot_highv \
+	    --at wake_case=$$case --out build/signoff/crossings_wake_$$case || exit 1; \
+	done
 
 mismatch: $(NETLISTS) $(LAYOUT)
 	signoff sim $(CONFIG) offset $(SIM_JOBS) $(SIM_NETLIST) --corner ss_cold,ss_hot_lowr,ff_cold --samples 30 \

@@ -3,16 +3,18 @@
 .include ../spice/oveline_core.spice
 .include ../spice/oveline.spice
 .param gsel=1
+.param pd=0
 
 * SUPPLY AND SOURCE
 vdd vdd 0 {vdd}
 vgsel gsel 0 {gsel*vdd}
+vpd pd 0 {pd*vdd}
 vcm cm 0 1.2
 rsp cm inp 50
 rsn cm inn 50
 
 * DUT AND LOAD
-xdut vdd 0 inp inn outp outn gsel oveline
+xdut vdd 0 inp inn outp outn gsel pd oveline
 clp outp 0 150f
 cln outn 0 150f
 

@@ -4,6 +4,7 @@
 .include ../spice/oveline.spice
 .include pam4_source.inc
 .param gsel=1
+.param pd=0
 * Drive start, twice as large at gsel low, where the gain is 6 dB lower
 .param ampl={0.037*(2-gsel)}
 .csparam ampl_start = ampl
@@ -13,13 +14,14 @@
 * settle on a balanced input before the preamble.
 vdd vdd 0 {vdd}
 vgsel gsel 0 {gsel*vdd}
+vpd pd 0 {pd*vdd}
 vcm cm 0 1.2
 xsrc srcp srcn cm pam4_source
 rsp srcp inp 50
 rsn srcn inn 50
 
 * DUT AND LOAD
-xdut vdd 0 inp inn outp outn gsel oveline
+xdut vdd 0 inp inn outp outn gsel pd oveline
 clp outp 0 150f
 cln outn 0 150f
 

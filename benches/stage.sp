@@ -1,11 +1,13 @@
 * Gain stage: one stage from a 100 ohm differential source, loaded as stage 1 of the core
 .include ../spice/coil.spice
 .param gsel=1
+.param pd=0
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vgsel gsel 0 {gsel*vdd}
-xbias vdd 0 vbn vbp vref bias_cgm
+vpd pd 0 {pd*vdd}
+xbias vdd 0 vbn vbp vref pd bias_cgm
 
 * SOURCE
 vcm cm 0 1.2
@@ -36,7 +38,7 @@ xl2n vdd l2n coil l={l_stage2}
 * OUTPUT BUFFER ON STAGE 2
 rg3p o2p g3p {r_follower}
 rg3n o2n g3n {r_follower}
-xbuf vdd 0 g3p g3n outp outn vbn out_buffer
+xbuf vdd 0 g3p g3n outp outn vbn pd out_buffer
 clp outp 0 150f
 cln outn 0 150f
 

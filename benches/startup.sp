@@ -4,10 +4,16 @@
 * slowest corner (time constant near 0.16 us with the 15 pF vbn load), so 20 us is well over
 * five time constants.
 .param tsettle=20e-6
+* pd_hold > 0 holds pd high through the ramp and releases it that long after, so the core
+* starts from its cut state at full supply
+.param pd_hold=0
+.param pd_level={pd_hold > 0 ? 1 : 0}
+.param tstop={tramp+pd_hold+tsettle}
 
 * SUPPLY AND DUT
 vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-xb vdd 0 vbn vbp vref bias_cgm
+vpd pd 0 dc 0 pwl(0 0 {tramp} {pd_level*vdd} {tramp+pd_hold+1n} {pd_level*vdd} {tramp+pd_hold+2n} 0)
+xb vdd 0 vbn vbp vref pd bias_cgm
 
 * GATE LOADS OF THE IP
 cvbn vbn 0 15p
@@ -21,7 +27,7 @@ edrain nsense 0 vbn 0 1
 vmeas nsense ndrain 0
 xsense ndrain vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12.5 nf=1
 
-.tran {(tramp+tsettle)/4000} {tramp+tsettle} 0 {(tramp+tsettle)/1000} uic
+.tran {tstop/4000} {tstop} 0 {tstop/1000} uic
 
 .control
 op

@@ -3,6 +3,7 @@
 .include ../spice/oveline_core.spice
 .include ../spice/oveline.spice
 .param gsel=1
+.param pd=0
 .param fsig=250e6
 .param drive_start={0.02*(2-gsel)}
 .csparam drive_start = drive_start
@@ -10,6 +11,7 @@
 * SUPPLY AND SOURCE
 vdd vdd 0 {vdd}
 vgsel gsel 0 {gsel*vdd}
+vpd pd 0 {pd*vdd}
 vcm cm 0 1.2
 vin vd 0 dc 0 sin(0 1 {fsig})
 ep sp cm vd 0 {drive_start}
@@ -18,7 +20,7 @@ rsp sp inp 50
 rsn sn inn 50
 
 * DUT AND LOAD
-xdut vdd 0 inp inn outp outn gsel oveline
+xdut vdd 0 inp inn outp outn gsel pd oveline
 clp outp 0 150f
 cln outn 0 150f
 

@@ -3,11 +3,13 @@
 .include ../spice/oveline_core.spice
 .include ../spice/oveline.spice
 .param gsel=1
+.param pd=0
 .param source_ohm=50
 
 * SUPPLY AND SOURCE
 vdd vdd 0 {vdd}
 vgsel gsel 0 {gsel*vdd}
+vpd pd 0 {pd*vdd}
 vcm cm 0 1.2
 vin vd 0 dc 0 ac 1
 ep sp cm vd 0 0.5
@@ -16,7 +18,7 @@ rsp sp inp {source_ohm}
 rsn sn inn {source_ohm}
 
 * DUT AND LOAD
-xdut vdd 0 inp inn outp outn gsel oveline
+xdut vdd 0 inp inn outp outn gsel pd oveline
 clp outp 0 150f
 cln outn 0 150f
 

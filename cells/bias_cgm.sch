@@ -10,6 +10,7 @@ C {devices/iopin.sym} 20 -850 0 0 {name=p2 lab=vss}
 C {devices/opin.sym} 20 -820 0 0 {name=p3 lab=vbn}
 C {devices/opin.sym} 20 -790 0 0 {name=p4 lab=vbp}
 C {devices/opin.sym} 20 -760 0 0 {name=p5 lab=vref}
+C {devices/ipin.sym} 20 -730 0 0 {name=p6 lab=pd}
 T {CORE MIRROR} 300 -940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -840 0 0 {name=M3 L=4 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 -810 0 0 {name=l1 lab=ng}
@@ -112,10 +113,10 @@ T {unit diode, so vref sits near vbn + 0.25 V} 1920 -470 0 0 0.15 0.15 {}
 T {START-UP} 300 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -160 0 0 {name=M11 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -130 0 0 {name=l63 lab=st}
-C {devices/lab_pin.sym} 320 -160 0 0 {name=l64 lab=vss}
+C {devices/lab_pin.sym} 320 -160 0 0 {name=l64 lab=pdi}
 C {devices/lab_pin.sym} 360 -190 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 360 -160 0 1 {name=l66 lab=vdd}
-T {weak pull-up, under 1 uA} 320 -110 0 0 0.15 0.15 {}
+T {weak pull-up, under 1 uA; off in power-down} 320 -110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -20 0 0 {name=M12 L=2 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -50 0 0 {name=l67 lab=st}
 C {devices/lab_pin.sym} 320 -20 0 0 {name=l68 lab=ng}
@@ -133,3 +134,54 @@ C {devices/lab_pin.sym} 640 -50 0 0 {name=l75 lab=sen}
 C {devices/lab_pin.sym} 640 10 0 0 {name=l76 lab=vss}
 C {devices/lab_pin.sym} 620 -20 0 0 {name=l77 lab=vss}
 T {4.8 kohm limits the kick and senses the leg current} 620 30 0 0 0.15 0.15 {}
+T {POWER-DOWN} 300 100 0 0 0.3 0.3 {}
+T {Inverter pair on the pin, minimum devices. The pin has no pull: it is driven by the lane's logic} 300 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 220 0 0 {name=MI1P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 190 0 0 {name=l78 lab=vdd}
+C {devices/lab_pin.sym} 320 220 0 0 {name=l79 lab=pd}
+C {devices/lab_pin.sym} 360 250 0 0 {name=l80 lab=pdn}
+C {devices/lab_pin.sym} 360 220 0 1 {name=l81 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 340 320 0 0 {name=MI1N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 290 0 0 {name=l82 lab=pdn}
+C {devices/lab_pin.sym} 320 320 0 0 {name=l83 lab=pd}
+C {devices/lab_pin.sym} 360 350 0 0 {name=l84 lab=vss}
+C {devices/lab_pin.sym} 360 320 0 1 {name=l85 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 540 220 0 0 {name=MI2P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 190 0 0 {name=l86 lab=vdd}
+C {devices/lab_pin.sym} 520 220 0 0 {name=l87 lab=pdn}
+C {devices/lab_pin.sym} 560 250 0 0 {name=l88 lab=pdi}
+C {devices/lab_pin.sym} 560 220 0 1 {name=l89 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 540 320 0 0 {name=MI2N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 290 0 0 {name=l90 lab=pdi}
+C {devices/lab_pin.sym} 520 320 0 0 {name=l91 lab=pdn}
+C {devices/lab_pin.sym} 560 350 0 0 {name=l92 lab=vss}
+C {devices/lab_pin.sym} 560 320 0 1 {name=l93 lab=vss}
+T {The cut: pg to vdd and ng to vss hold the core in its zero state, and vbn and vbp are clamped to their off rails} 1000 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 220 0 0 {name=MPG L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 190 0 0 {name=l98 lab=vdd}
+C {devices/lab_pin.sym} 1020 220 0 0 {name=l99 lab=pdn}
+C {devices/lab_pin.sym} 1060 250 0 0 {name=l100 lab=pg}
+C {devices/lab_pin.sym} 1060 220 0 1 {name=l101 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 320 0 0 {name=MNG L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 290 0 0 {name=l102 lab=ng}
+C {devices/lab_pin.sym} 1020 320 0 0 {name=l103 lab=pdi}
+C {devices/lab_pin.sym} 1060 350 0 0 {name=l104 lab=vss}
+C {devices/lab_pin.sym} 1060 320 0 1 {name=l105 lab=vss}
+T {core gates} 1020 370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 220 0 0 {name=MPB L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 190 0 0 {name=l106 lab=vdd}
+C {devices/lab_pin.sym} 1320 220 0 0 {name=l107 lab=pdn}
+C {devices/lab_pin.sym} 1360 250 0 0 {name=l108 lab=vbp}
+C {devices/lab_pin.sym} 1360 220 0 1 {name=l109 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 320 0 0 {name=MNB L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 290 0 0 {name=l110 lab=vbn}
+C {devices/lab_pin.sym} 1320 320 0 0 {name=l111 lab=pdi}
+C {devices/lab_pin.sym} 1360 350 0 0 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 1360 320 0 1 {name=l113 lab=vss}
+T {vbn carries about 15 pF of sink gates, so W = 2 empties it in tens of ns} 1320 370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 320 0 0 {name=MST L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 290 0 0 {name=l114 lab=st}
+C {devices/lab_pin.sym} 1620 320 0 0 {name=l115 lab=pdi}
+C {devices/lab_pin.sym} 1660 350 0 0 {name=l116 lab=vss}
+C {devices/lab_pin.sym} 1660 320 0 1 {name=l117 lab=vss}
+T {holds st low, else M13 would draw from the held pg through RS. On release M11 lifts st again, so the start-up fires from the zero state} 1620 370 0 0 0.15 0.15 {}

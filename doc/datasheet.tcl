@@ -35,7 +35,19 @@ namespace eval datasheet {
         offset_low     "Output offset, mean ± 3 sigma of 30 samples, gsel low"
         loop_pm_low    "Offset-loop phase margin, gsel low"
         model_bw_low   "Model bandwidth against the transistors, gsel low"
+        pd_current     "Supply current in power-down"
+        pd_current_low "Supply current in power-down, gsel low"
+        wake_us        "Wake-up time after 20 us of power-down"
+        wake_long_us   "Wake-up time with ota at either end of its range"
+        wake_bias      "Bias 20 us after pd falls, over its DC value"
+        loop_pm_boost  "Offset-loop phase margin, wake-up boost on"
+        startup_pd     "Bias after a supply ramp with pd high, over its DC value"
+        startup_on_pd  "Bias current after a supply ramp with pd high"
+        startup_leg_pd "Start-up leg current after a supply ramp with pd high"
     }
+    # Rows of the power-down, which get their own table in either gain setting
+    variable power_down_rows {pd_current pd_current_low wake_us wake_long_us wake_bias
+        loop_pm_boost startup_pd startup_on_pd startup_leg_pd}
     variable model_labels {
         model_gain_db    {"gain, model" dB}
         ckt_gain_db      {"gain, transistors" dB}
@@ -49,6 +61,11 @@ namespace eval datasheet {
     variable operating_labels {
         out_cm_v     {"output common mode" V}
         delay100_ps  {"group delay at 100 MHz" ps}
+    }
+    variable wake_labels {
+        vout_pd_v      {"both outputs at the end of power-down" V}
+        ota_hold_mv    {"step of the held integrator node over 20 us of power-down" mV}
+        gsel_settle_us {"output difference within 5 mV after a change of gsel" us}
     }
     variable table_header {| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |}
 
@@ -715,12 +732,18 @@ proc datasheet::summary {record typical_corner} {
 }
 
 # The rows of one gain setting, and of one origin unless origin is ""
-proc datasheet::characteristics_table {records origin gsel typical_corner} {
+proc datasheet::characteristics_table {records origin gsel typical_corner {power_down 0}} {
+    variable power_down_rows
     set lines [list \
         [row_line {parameter unit limit minimum "typical (tt)" maximum "worst at" source status}] \
         [row_line [lrepeat 9 ---]]]
     foreach record $records {
-        if {($origin ne "" && [dict get $record origin] ne $origin) || [dict get $record gsel] != $gsel} {
+        set listed [expr {[dict get $record name] in $power_down_rows}]
+        if {$listed != $power_down} {
+            continue
+        }
+        if {!$power_down && (($origin ne "" && [dict get $record origin] ne $origin) \
+                || [dict get $record gsel] != $gsel)} {
             continue
         }
         lassign [summary $record $typical_corner] least typical greatest where
@@ -849,21 +872,36 @@ proc datasheet::model_block {run config config_path corners modes} {
 # each gain setting that its rows run
 proc datasheet::operating_table {run corners modes sim} {
     variable operating_labels
+    log_table $run $corners $modes $sim ac $operating_labels
+}
+
+# The wake bench's own figures from its short case, in the gain setting of row wake_us. A
+# configuration without that row has no wake table.
+proc datasheet::wake_table {run corners records sim} {
+    variable wake_labels
+    if {"wake_us" ni [lmap record $records {dict get $record name}]} {
+        return "No row of this configuration runs the wake bench."
+    }
+    log_table $run $corners {1} $sim wake $wake_labels
+}
+
+# Figures that a bench prints in its log, a line for each label and gain setting
+proc datasheet::log_table {run corners modes sim bench labels} {
     set lines [list [row_line [list figure unit {*}$corners]] \
         [row_line [lrepeat [expr {[llength $corners] + 2}] ---]]]
     foreach gsel $modes {
         set logs [dict create]
         foreach corner $corners {
-            set folder [mode_folder $run ac $corner $gsel]
+            set folder [mode_folder $run $bench $corner $gsel]
             if {$folder eq "" && $sim} {
                 continue
             }
             if {$folder eq ""} {
-                error "datasheet: [file join $run spec ac]: no folder of $corner at gsel [mode_name $gsel]"
+                error "datasheet: [file join $run spec $bench]: no folder of $corner at gsel [mode_name $gsel]"
             }
-            dict set logs $corner [read_log [file join $folder run.log] "ac log"]
+            dict set logs $corner [read_log [file join $folder run.log] "$bench log"]
         }
-        dict for {name text} $operating_labels {
+        dict for {name text} $labels {
             lassign $text cells unit
             if {[llength $modes] > 1 && $gsel != [lindex $modes 0]} {
                 append cells ", gsel [mode_name $gsel]"
@@ -875,7 +913,7 @@ proc datasheet::operating_table {run corners modes sim} {
                     continue
                 }
                 if {![dict exists $logs $corner $name]} {
-                    error "datasheet: [file join [mode_folder $run ac $corner $gsel] run.log]: no $name"
+                    error "datasheet: [file join [mode_folder $run $bench $corner $gsel] run.log]: no $name"
                 }
                 lappend cells [number [dict get $logs $corner $name]]
             }
@@ -1030,8 +1068,10 @@ proc datasheet::generate {run config_path datasheet_path {sim 0}} {
         electrical [characteristics_table $records specification 1 $typical_corner] \
         electrical_low $low_rows \
         project [characteristics_table $records project 1 $typical_corner] \
+        power_down [characteristics_table $records "" "" $typical_corner 1] \
         corners [corner_table $records $corners] \
         operating [operating_table $run $corners [bench_modes $records ac] $sim] \
+        wake [wake_table $run $corners $records $sim] \
         coils [coil_table $run $typical_corner $sim] \
         model [model_block $run [dict get $collected config] $config_path $corners \
             [bench_modes $records model]]]

@@ -21,6 +21,12 @@ the MOS capacitor's linearity and oxide voltage, and the high setting's stabilit
 MIMs. The table keeps each finding with its failing case, its severity, the fix and the
 test or run that covers it.
 
+Power-down was reviewed before its design work by one reviewer who had no part in it and read
+only the specification, the limits and the changed plan, with the two cells it changes as they
+stood. Entries 48 to 55 are its findings. It also found no fault in the switch's charge
+injection (about 0.5 fC at minimum size), the open switch's leakage (1 to 19 pA at ff and
+100 C, from its own device runs) and the start-up's firing on every release.
+
 Status is that of ``signoff run signoff/oveline.toml`` on this tree, with both gain stages
 extracted from their layout and the other cells from their schematics, unless a row says
 otherwise. Rows marked open stand in ``signoff/pending``.
@@ -251,13 +257,15 @@ otherwise. Rows marked open stand in ``signoff/pending``.
      - Serious
      - Keep the charge on ``ota`` in power-down; a separate row for the re-acquisition.
      - Rows wake_us and wake_long_us.
-     - Not built yet (power-down).
+     - Met: the charge on ``ota`` is held behind a switch (entries 49 and 52), figures in
+       README.
    * - 29
      - The wake row and its fault could not fail without an input offset.
      - Serious
      - The wake bench drives a 10 mV input and starts ``ota`` at each end of its range.
      - Rows wake_us, wake_long_us, wake_bias; the power-down fault.
-     - Not built yet (power-down).
+     - Met. The fault tests/faults/switch_timer_reset.patch was run before it was committed
+       and failed wake_us at all five corners (5.1 to 8.5 us).
    * - 30
      - The gain step's premise was 6 dB short: four times the transimpedance would need
        12 dB.
@@ -376,3 +384,76 @@ otherwise. Rows marked open stand in ``signoff/pending``.
      - signoff's sky130 corners pair res and cap, so the cases are run as plain ngspice decks
        made from the sign-off's own decks with the cap parameters swapped (doc/crossings.md).
      - Run and recorded in doc/crossings.md.
+   * - 48
+     - The long wake case cannot set ``ota`` when pd falls: ``.ic`` acts only at t = 0, and a
+       loop that settles first pulls the node back, so the boost and timers go untested.
+     - Serious
+     - The long cases solve their operating point with pd high and ``ota`` forced, and release
+       pd at 0.1 us. The bench prints no wake_us if ``ota`` is more than 20 mV from its forced
+       end when pd falls.
+     - Row wake_long_us.
+     - Met; ``ota`` sits at 0 V or at vdd when pd falls in every run.
+   * - 49
+     - Ending a tail boost kicks the held integrator: the mirror gate (about 2 pF) falls by
+       about 0.1 V at ss_cold, 10 to 15 mV on ``ota`` and 3 to 4 mV at the output, after
+       every wake-up.
+     - Serious
+     - A second mirror is switched in with the second tail, so the mirror's current density
+       and gate hardly move when both leave together. A first cut with three times the tail
+       and twice the mirror moved the output by more than 5 mV at tt when the boost ended, and
+       at ff, 100 C, 1.98 V the switches' overlap kicked ``ota`` by 11 mV until the pull-down
+       and the tail switch were given a later edge than the pass switch (doc/failures.md).
+     - Rows wake_us and wake_long_us, with an 80 us window that ends after the boost at
+       every corner.
+     - Met, figures in README.
+   * - 50
+     - The output-difference check cannot fail an amplifier that stays off: both outputs sit
+       together in power-down, and the settled difference is also near zero.
+     - Medium
+     - The wake-up also waits for the output common mode within 10 mV of its settled value,
+       besides the bias and the difference.
+     - Rows wake_us and wake_long_us.
+     - Met. The 10 MHz tone that the finding also proposed was not added.
+   * - 51
+     - The boost has little headroom at ss_cold, where the tail copies sit in triode with
+       about 0.1 V.
+     - Medium
+     - The boost is a copy of the tail, so the tail doubles where it can; at ss_cold it
+       gains about 1.4 times. The long wake case was budgeted from runs, and the margin at
+       the boosted current is a row.
+     - Rows wake_long_us and loop_pm_boost.
+     - Met, figures in README.
+   * - 52
+     - A nfet MOS capacitor in depletion would halve the switch timer at ss_cold, below the
+       mirror's recharge time, and the boost timer had no reset.
+     - Medium
+     - Both timers charge MIM capacitors and are reset from pdi. The switch closes about
+       5 us after release at ss_cold.
+     - Row wake_us; the fault tests/faults/switch_timer_reset.patch.
+     - Met, figures in README.
+   * - 53
+     - ctl sags through its follower in power-down, 0.17 V in 20 us, and its recovery would
+       take 3 to 4 us of the 5 us at ss_cold.
+     - Minor
+     - The follower's drain is opened in power-down, so C4 holds ctl.
+     - Row wake_us.
+     - Met, figures in README.
+   * - 54
+     - The switch is not ordered against the bias cut, which stops the OTA's tail within tens
+       of nanoseconds.
+     - Minor
+     - The switch opens from pdi through one NOR gate. The local cut of pbias waits for the
+       switch to be open.
+     - Printed figure ota_hold_mv of the wake bench (the step of ``ota`` over the
+       power-down).
+     - Met, figures in README.
+   * - 55
+     - The plan named a corner that the limits do not define and left out ss_hot.
+     - Minor
+     - The rows run at the five corners of the limits. pd_current was also run once outside
+       CI at ff, 100 C and 1.98 V, the corner of most leakage.
+     - Rows pd_current and pd_current_low; ``make crossings-pd``, recorded in
+       doc/crossings.md.
+     - Met at the five corners. At ff, 100 C, 1.98 V the current is 5.23 uA, over the row's
+       5 uA, and stands in signoff/pending.
+

@@ -1,7 +1,8 @@
 # Command bench "model": fits the real-number model from block runs at signoff's corner and gain
-# mode, runs it in Icarus in that mode, runs the whole amplifier's ac deck on the transistors in
-# the same mode and prints bw_err_pct. Figures go to stdout as "name = value". Everything else
-# goes to fit.log in the run folder.
+# mode and takes its power-down level and wake-up time from the whole amplifier's wake deck,
+# runs it in Icarus in that mode, runs the whole amplifier's ac deck on the transistors in the
+# same mode and prints bw_err_pct. Figures go to stdout as "name = value". Everything else goes
+# to fit.log in the run folder.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root measure modelfit.tcl]
@@ -82,10 +83,7 @@ proc spice_run {deck {params {}}} {
             error "fit: $name.log has \"[string trim $match]\""
         }
     }
-    set figures [dict create]
-    foreach {- key value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $text] {
-        dict set figures $key $value
-    }
+    set figures [modelfit::log_figures $text]
     note "$name: $figures"
     return $figures
 }
@@ -186,11 +184,19 @@ set ceiling [expr {$slope*$ckt_p1db*10.0**(-1.0/20.0)}]
 set input_limit [modelfit::tanh_limit $slope $inputs $outputs $ceiling]
 note "forward path at DC: slope $slope, 1 dB compression at $ckt_p1db V, input limit $input_limit V"
 
+# WAKE-UP ON TRANSISTORS
+# Case 0 powers down from the settled state, so the integrator holds a real correction. A
+# 20 us window holds the wake-up at every corner and halves the run; the end of the boost and
+# the long cases are the rows' own.
+set wake [modelfit::wake [spice_run [file join $root benches wake.sp] \
+    [dict create gsel $gsel wake_case 0 window 20e-6]]]
+note "wake parameters: $wake"
+
 # PARAMETERS
 set parameters [modelfit::parameters $section1 $section2 $section_buffer \
     [expr {$input_limit*[dict get $section1 gain]*[dict get $section2 gain]}] \
     $aux_gain [expr {$integrator_sign*[dict get $integrator_fit gain]}] \
-    [dict get $integrator_fit fp_hz] $out_cm]
+    [dict get $integrator_fit fp_hz] $out_cm $wake]
 set parameter_file [file join $dir [expr {$gsel ? "oveline_$corner.par" : "oveline_${corner}_low.par"}]]
 modelfit::write_parameters $parameter_file "$corner, gsel = $gsel ($mode gain)" $parameters
 
@@ -212,3 +218,4 @@ puts [format "ckt_bw_ghz = %.5g" [expr {$ckt_bw/1e9}]]
 puts [format "blocks_bw_ghz = %.5g" [expr {$blocks_bw/1e9}]]
 puts [format "model_p1db_in_mv = %.5g" [expr {1e3*[dict get $model p1db_v]}]]
 puts [format "ckt_p1db_in_mv = %.5g" [expr {1e3*$ckt_p1db}]]
+puts [format "model_wake_us = %.5g" [expr {1e6*[dict get $parameters wake_s]}]]

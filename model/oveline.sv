@@ -132,11 +132,12 @@ module oveline #(
   input  real  inn,
   output real  outp,
   output real  outn,
-  input  logic gsel                            // 1 high gain, 0 low gain
+  input  logic gsel,                           // 1 high gain, 0 low gain
+  input  logic pd                              // 1 powered down
 );
   import oveline_text::*;
 
-  localparam int COUNT = 16;
+  localparam int COUNT = 18;
   localparam real PI = 3.14159265358979323846;
   localparam int LOW = 0;
   localparam int HIGH = 1;
@@ -144,8 +145,10 @@ module oveline #(
   // PARAMETERS
   // One full set for each gain mode, indexed by the value of gsel
   string names[COUNT] = '{"vos_v", "a1", "fz1_hz", "fp1_hz", "q1", "a2", "fz2_hz", "fp2_hz",
-                          "q2", "lim_v", "ab", "fb_hz", "ga", "ai", "fi_hz", "vcm_out_v"};
-  bit positive[COUNT] = '{0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 0, 0, 1, 0};
+                          "q2", "lim_v", "ab", "fb_hz", "ga", "ai", "fi_hz", "vcm_out_v",
+                          "vpd_v", "wake_s"};
+  bit positive[COUNT] = '{0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 0, 0, 1, 0, 0, 0};
+  bit nonnegative[COUNT] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1};
   string plusargs[2] = '{"oveline_params_low", "oveline_params"};
   string mode_names[2] = '{"low", "high"};
   real values[2][COUNT];
@@ -155,6 +158,7 @@ module oveline #(
 
   real vos_v, a1, fz1_hz, fp1_hz, q1, a2, fz2_hz, fp2_hz, q2;
   real lim_v, ab, fb_hz, ga, ai, fi_hz, vcm_out_v;
+  real vpd_v, wake_s;
 
   // COEFFICIENTS
   real stage1_num0, stage1_num1, stage1_num2, stage1_den1, stage1_den2;
@@ -167,6 +171,9 @@ module oveline #(
   real w1_1, w1_2, x1_1, x1_2;                 // one and two steps back
   real v2_1, v2_2, x2_1, x2_2;
   real y_1;
+  bit powered_down;                            // pd seen high, not yet seen low
+  bit awake;                                   // the normal path drives the outputs
+  real wake_end_ps;                            // end of the last wake-up
 
   task automatic read_parameters(input int set, input string path);
     int file;
@@ -220,6 +227,10 @@ module oveline #(
     foreach (names[i])
       if (positive[i] && !(values[set][i] > 0.0))
         $fatal(1, "oveline: %s:%0d: %s = %g, must be above zero",
+               paths[set], defined_on[set][i], names[i], values[set][i]);
+    foreach (names[i])
+      if (nonnegative[i] && !(values[set][i] >= 0.0))
+        $fatal(1, "oveline: %s:%0d: %s = %g, must be at least zero",
                paths[set], defined_on[set][i], names[i], values[set][i]);
     if (value_of(set, "ga")*value_of(set, "ai") > 0.0)
       $warning("oveline: %s: ga*ai > 0 makes the offset loop positive feedback", paths[set]);
@@ -279,6 +290,8 @@ module oveline #(
     ai = values[set][13];
     fi_hz = values[set][14];
     vcm_out_v = values[set][15];
+    vpd_v = values[set][16];
+    wake_s = values[set][17];
     compute_coefficients();
     mode = set;
   endtask
@@ -294,6 +307,21 @@ module oveline #(
       $fatal(1, "oveline: gsel is %0d at %g ps and no %s-gain parameter file was given, give +%s=PATH",
              set, $realtime, mode_names[set], plusargs[set]);
     use_set(set);
+  endtask
+
+  // POWER-DOWN
+  // The wake-up is counted from the first step that sees pd low and ends on the step nearest
+  // to wake_s after it.
+  task automatic follow_pd();
+    if ($isunknown(pd))
+      $fatal(1, "oveline: pd is %b at %g ps", pd, $realtime);
+    if (pd) begin
+      powered_down = 1'b1;
+    end else if (powered_down) begin
+      powered_down = 1'b0;
+      wake_end_ps = $realtime + 1.0e12*wake_s;
+    end
+    awake = !powered_down && $realtime >= wake_end_ps - STEP_PS/2.0;
   endtask
 
   // RUN
@@ -316,26 +344,45 @@ module oveline #(
     forever begin
       #(STEP_PS);
       follow_gsel();
+      follow_pd();
       vd = (inp - inn) + vos_v;
 
-      // Stage 1 takes c from the previous step, which keeps the offset loop causal.
-      w1 = a1*vd + ga*c;
-      x1 = stage1_num0*w1 + stage1_num1*w1_1 + stage1_num2*w1_2
-           - stage1_den1*x1_1 - stage1_den2*x1_2;
+      if (awake) begin
+        // Stage 1 takes c from the previous step, which keeps the offset loop causal.
+        w1 = a1*vd + ga*c;
+        x1 = stage1_num0*w1 + stage1_num1*w1_1 + stage1_num2*w1_2
+             - stage1_den1*x1_1 - stage1_den2*x1_2;
 
-      // Stage 2
-      v2 = lim_v*$tanh(a2*x1/lim_v);
-      x2 = stage2_num0*v2 + stage2_num1*v2_1 + stage2_num2*v2_2
-           - stage2_den1*x2_1 - stage2_den2*x2_2;
+        // Stage 2
+        v2 = lim_v*$tanh(a2*x1/lim_v);
+        x2 = stage2_num0*v2 + stage2_num1*v2_1 + stage2_num2*v2_2
+             - stage2_den1*x2_1 - stage2_den2*x2_2;
 
-      // Buffer
-      y = buffer_num*(x2 + x2_1) - buffer_den1*y_1;
+        // Buffer
+        y = buffer_num*(x2 + x2_1) - buffer_den1*y_1;
 
-      // Offset integrator
-      c = integrator_num*(y + y_1) - integrator_den1*c;
+        // Offset integrator
+        c = integrator_num*(y + y_1) - integrator_den1*c;
 
-      outp = vcm_out_v + y/2.0;
-      outn = vcm_out_v - y/2.0;
+        outp = vcm_out_v + y/2.0;
+        outn = vcm_out_v - y/2.0;
+      end else begin
+        // The integrator holds c. The filters sit at their DC solution for the present input
+        // on that c, with every past value equal to it, so the output returns at the end of
+        // the wake-up without a transient of its own.
+        w1 = a1*vd + ga*c;
+        x1 = w1;
+        v2 = lim_v*$tanh(a2*x1/lim_v);
+        x2 = v2;
+        y = ab*x2;
+        w1_1 = w1;
+        x1_1 = x1;
+        v2_1 = v2;
+        x2_1 = x2;
+
+        outp = vpd_v;
+        outn = vpd_v;
+      end
 
       // Delays
       w1_2 = w1_1;

@@ -7,14 +7,16 @@ module oveline_check;
   parameter real STEP_PS = 1.0;
 
   localparam real PI = 3.14159265358979323846;
-  localparam int COUNT = 30;
+  localparam int COUNT = 39;
 
-  typedef enum int {OFFSET, GAIN, COMPRESSION, SETTLE, OVERSHOOT, TOGGLE, RUN} group_t;
+  typedef enum int {OFFSET, GAIN, COMPRESSION, SETTLE, OVERSHOOT, TOGGLE, POWER_DOWN, RUN} group_t;
 
   real inp, inn, outp, outn;
   logic gsel;
+  logic pd;
 
-  oveline #(.STEP_PS(STEP_PS)) dut (.inp(inp), .inn(inn), .outp(outp), .outn(outn), .gsel(gsel));
+  oveline #(.STEP_PS(STEP_PS)) dut (.inp(inp), .inn(inn), .outp(outp), .outn(outn), .gsel(gsel),
+                                    .pd(pd));
 
   // EXPECTATIONS
   string names[COUNT] = '{
@@ -25,7 +27,10 @@ module oveline_check;
     "overshoot_step_v", "overshoot_window_ns", "expect_overshoot", "overshoot_tolerance",
     "toggle_hz", "toggle_amplitude_v", "expect_low_gain_db", "expect_high_gain_db",
     "toggle_tolerance_db", "toggle_jump_limit_v",
-    "nan_input_ps", "inf_input_ps", "unknown_gsel_ps", "run_ns"};
+    "pd_settle_ns", "pd_ns", "expect_pd_v", "pd_tolerance_v", "expect_wake_ps",
+    "wake_tolerance_ps", "wake_offset_tolerance_v",
+    "nan_input_ps", "inf_input_ps", "unknown_gsel_ps", "unknown_pd_ps", "floating_pd_ps",
+    "run_ns"};
   group_t group_of[COUNT] = '{
     OFFSET, OFFSET, OFFSET,
     GAIN, GAIN, GAIN, GAIN,
@@ -34,7 +39,10 @@ module oveline_check;
     OVERSHOOT, OVERSHOOT, OVERSHOOT, OVERSHOOT,
     TOGGLE, TOGGLE, TOGGLE, TOGGLE,
     TOGGLE, TOGGLE,
-    RUN, RUN, RUN, RUN};
+    POWER_DOWN, POWER_DOWN, POWER_DOWN, POWER_DOWN, POWER_DOWN,
+    POWER_DOWN, POWER_DOWN,
+    RUN, RUN, RUN, RUN, RUN,
+    RUN};
   bit positive[COUNT] = '{
     1, 0, 1,
     1, 1, 0, 1,
@@ -43,7 +51,10 @@ module oveline_check;
     0, 1, 0, 1,
     1, 1, 0, 0,
     1, 1,
-    1, 1, 1, 1};
+    1, 1, 0, 1, 0,
+    1, 1,
+    1, 1, 1, 1, 1,
+    1};
   real values[COUNT];
   int defined_on[COUNT];                       // line number, 0 until read
   bit wanted[RUN:OFFSET];
@@ -55,6 +66,7 @@ module oveline_check;
   int samples, nonfinite;
   int checks, failures;
   real response[];                             // recorded output, one entry a grid point
+  real outp_response[], outn_response[];       // each side of the same points
   real fundamental, half_swing;                // of the last tone's output
   real largest_jump;                           // of the output between grid points
 
@@ -120,8 +132,11 @@ module oveline_check;
       $fatal(1, "oveline_check: %s: overshoot_step_v must not be zero", path);
     if (wanted[SETTLE] && value_of("settle_band") >= 1.0)
       $fatal(1, "oveline_check: %s: settle_band must be below 1", path);
+    if (wanted[POWER_DOWN] && value_of("expect_wake_ps") < 0.0)
+      $fatal(1, "oveline_check: %s: expect_wake_ps must not be below zero", path);
     if (!(wanted[OFFSET] || wanted[GAIN] || wanted[COMPRESSION] || wanted[SETTLE]
-          || wanted[OVERSHOOT] || wanted[TOGGLE] || defined_on[index_of("run_ns")] != 0))
+          || wanted[OVERSHOOT] || wanted[TOGGLE] || wanted[POWER_DOWN]
+          || defined_on[index_of("run_ns")] != 0))
       $fatal(1, "oveline_check: %s: no check and no run_ns", path);
   endtask
 
@@ -132,8 +147,11 @@ module oveline_check;
   task automatic hold(input real level, input real duration_ps, input bit record);
     int count;
     count = $rtoi(duration_ps/STEP_PS + 0.5);
-    if (record)
+    if (record) begin
       response = new[count];
+      outp_response = new[count];
+      outn_response = new[count];
+    end
     for (int n = 0; n < count; n++) begin
       inp = level/2.0;
       inn = -level/2.0;
@@ -142,8 +160,11 @@ module oveline_check;
       samples++;
       if ((outp - outp) + (outn - outn) != 0.0)
         nonfinite++;
-      if (record)
+      if (record) begin
         response[n] = y;
+        outp_response[n] = outp;
+        outn_response[n] = outn;
+      end
     end
   endtask
 
@@ -307,6 +328,62 @@ module oveline_check;
     report("toggle_jump", largest_jump, 0.0, value_of("toggle_jump_limit_v"));
   endtask
 
+  // Larger distance of either side from level over count recorded points from first
+  function automatic real departure(real level, int first, int count);
+    real worst;
+    worst = 0.0;
+    for (int n = first; n < first + count; n++) begin
+      if (absolute(outp_response[n] - level) > worst)
+        worst = absolute(outp_response[n] - level);
+      if (absolute(outn_response[n] - level) > worst)
+        worst = absolute(outn_response[n] - level);
+    end
+    return worst;
+  endfunction
+
+  function automatic real mean(int first, int count);
+    real sum;
+    sum = 0.0;
+    for (int n = first; n < first + count; n++)
+      sum += response[n];
+    return sum/count;
+  endfunction
+
+  // The input stays at zero, so the output before pd rises and after the wake-up is the
+  // settled offset on the loop's correction. The wake time runs from the first grid point
+  // that sees pd low to the first with either side off expect_pd_v, in whole steps.
+  task automatic check_power_down();
+    real level;
+    real tolerance;
+    real settled;
+    int wake_steps;
+    int window_steps;
+    int woken;
+
+    level = value_of("expect_pd_v");
+    tolerance = value_of("pd_tolerance_v");
+    wake_steps = $rtoi(value_of("expect_wake_ps")/STEP_PS + 0.5);
+    window_steps = $rtoi(1000.0/STEP_PS + 0.5);
+
+    hold(0.0, 1000.0*value_of("pd_settle_ns") - 1000.0, 0);
+    hold(0.0, 1000.0, 1);
+    settled = mean(0, window_steps);
+
+    pd = 1'b1;
+    hold(0.0, 1000.0*value_of("pd_ns"), 1);
+    report("pd_level", departure(level, 0, response.size()), 0.0, tolerance);
+
+    pd = 1'b0;
+    hold(0.0, STEP_PS*(wake_steps + window_steps), 1);
+    report("wake_hold", departure(level, 0, wake_steps), 0.0, tolerance);
+    woken = 0;
+    while (woken < response.size() && departure(level, woken, 1) <= tolerance)
+      woken++;
+    report("wake_time", STEP_PS*woken, value_of("expect_wake_ps"), value_of("wake_tolerance_ps"));
+    report("wake_offset", mean(wake_steps, window_steps), settled,
+           value_of("wake_offset_tolerance_v"));
+  endtask
+
   // FAULTS
   // A fault is written a quarter step after the bench's own drive, so the model reads it at
   // one grid point. A non-finite input is overwritten by the bench before the next. The wait
@@ -332,6 +409,22 @@ module oveline_check;
     end
   endtask
 
+  task automatic inject_unknown_pd();
+    if (defined_on[index_of("unknown_pd_ps")] != 0) begin
+      wait_for("unknown_pd_ps");
+      pd = 1'bx;
+    end
+  endtask
+
+  // A tristate value cannot be a task argument under Verilator, so the floating pin has its
+  // own task.
+  task automatic inject_floating_pd();
+    if (defined_on[index_of("floating_pd_ps")] != 0) begin
+      wait_for("floating_pd_ps");
+      pd = 1'bz;
+    end
+  endtask
+
   // RUN
   initial begin
     real zero;
@@ -344,11 +437,14 @@ module oveline_check;
       inject("nan_input_ps", zero/zero);
       inject("inf_input_ps", 1.0/zero);
       inject_unknown_gsel();
+      inject_unknown_pd();
+      inject_floating_pd();
     join_none
 
     inp = 0.0;
     inn = 0.0;
     gsel = gsel_argument("oveline_check");
+    pd = 1'b0;
     #(STEP_PS/2.0);
 
     if (wanted[OFFSET])
@@ -363,6 +459,8 @@ module oveline_check;
       check_overshoot();
     if (wanted[TOGGLE])
       check_toggle();
+    if (wanted[POWER_DOWN])
+      check_power_down();
     if (defined_on[index_of("run_ns")] != 0 && $realtime < 1000.0*value_of("run_ns"))
       hold(0.0, 1000.0*value_of("run_ns") - $realtime, 0);
 

@@ -9,7 +9,8 @@ module oveline_pam4;
   real inp, inn, outp, outn;
   logic gsel;
 
-  oveline #(.STEP_PS(STEP_PS)) dut (.inp(inp), .inn(inn), .outp(outp), .outn(outn), .gsel(gsel));
+  oveline #(.STEP_PS(STEP_PS)) dut (.inp(inp), .inn(inn), .outp(outp), .outn(outn), .gsel(gsel),
+                                    .pd(1'b0));
 
   // SYMBOL LIST
   int symbols[$];

@@ -11,7 +11,8 @@ module oveline_tones;
   real inp, inn, outp, outn;
   logic gsel;
 
-  oveline #(.STEP_PS(STEP_PS)) dut (.inp(inp), .inn(inn), .outp(outp), .outn(outn), .gsel(gsel));
+  oveline #(.STEP_PS(STEP_PS)) dut (.inp(inp), .inn(inn), .outp(outp), .outn(outn), .gsel(gsel),
+                                    .pd(1'b0));
 
   // TONE LIST
   real frequencies[$];

@@ -1,9 +1,9 @@
 * Oveline core: two gain stages with their coils, the output buffer, the bias and the
 * offset loop, open between ctl_o and ctl_i.
-.subckt oveline_core vdd vss inp inn outp outn ctl_o ctl_i gsel
+.subckt oveline_core vdd vss inp inn outp outn ctl_o ctl_i gsel pd
 
 * BIAS
-xbias vdd vss vbn vbp vref bias_cgm
+xbias vdd vss vbn vbp vref pd bias_cgm
 
 * GAIN STAGES
 * gsel steps both stages together, 3.2 dB each
@@ -11,7 +11,7 @@ xs1 vdd vss g1p g1n o1p o1n l1p l1n vbn gsel gain_stage
 xs2 vdd vss g2p g2n o2p o2n l2p l2n vbn gsel gain_stage
 
 * OUTPUT BUFFER
-xbuf vdd vss g3p g3n outp outn vbn out_buffer
+xbuf vdd vss g3p g3n outp outn vbn pd out_buffer
 
 * COILS
 * On the drawn stages, with the gate-resistance estimates and the high setting's MIMs, o1
@@ -25,7 +25,7 @@ xl2p vdd l2p coil l={l_stage2}
 xl2n vdd l2n coil l={l_stage2}
 
 * OFFSET LOOP
-xint vdd vss outp outn ctl_o vbp offset_integrator
+xint vdd vss outp outn ctl_o vbp pd offset_integrator
 xaux vss g4c g4r o1p o1n vbn offset_aux
 
 * WIRE LOADS

@@ -226,6 +226,20 @@ foreach simulator {icarus verilator} {
     test check-1.12-$simulator {gsel low from the start runs on the low set alone} {
         verdict [check $simulator "" typical 1.0 typical +gsel=0]
     } {{gain PASS compression PASS finite PASS} PASS 1}
+    test check-1.13-$simulator {power-down: vpd_v on both sides through pd and wake_s, then the settled offset on the held correction} {
+        verdict [check $simulator offset power_down]
+    } {{offset PASS pd_level PASS wake_hold PASS wake_time PASS wake_offset PASS finite PASS} PASS 1}
+    test check-1.14-$simulator {power-down: a wake-up of zero returns at the first grid point that sees pd low, a negative level is taken} {
+        verdict [check $simulator wake_zero wake_zero]
+    } {{pd_level PASS wake_hold PASS wake_time PASS wake_offset PASS finite PASS} PASS 1}
+    test check-1.15-$simulator {steps of 0.5 and 2 ps keep the power-down answers} {
+        set result {}
+        foreach step {0.5 2.0} {
+            lappend result [lindex [verdict [check $simulator offset power_down $step]] 1] \
+                [lindex [verdict [check $simulator wake_zero wake_zero $step]] 1]
+        }
+        set result
+    } {PASS PASS PASS PASS}
 
     # CHECKS THAT MUST FAIL
     test check-2.1-$simulator {twice the gain expected} {
@@ -257,17 +271,26 @@ foreach simulator {icarus verilator} {
     test check-2.9-$simulator {gsel toggle: a low set equal to the high set gives no gain step} {
         verdict [check $simulator typical toggle 1.0 typical]
     } {{toggle_low FAIL toggle_high PASS toggle_jump PASS finite PASS} FAIL 1}
+    test check-2.10-$simulator {power-down: the wake-up expected at half wake_s} {
+        verdict [check $simulator offset power_down_wrong]
+    } {{offset PASS pd_level PASS wake_hold PASS wake_time FAIL wake_offset FAIL finite PASS} FAIL 1}
+    test check-2.11-$simulator {power-down: the common mode expected in power-down, as if pd did nothing} {
+        verdict [check $simulator offset power_down_level_wrong]
+    } {{offset PASS pd_level FAIL wake_hold FAIL wake_time FAIL wake_offset PASS finite PASS} FAIL 1}
 
     # PARAMETER FILE ERRORS
     foreach {number name message} {
-        1 garbled     {model_garbled.par:6: value of fp1_hz is not a number: "3.6e9GHz"}
-        2 missing     {model_missing.par:17: end of file without q2}
-        3 unknown     {model_unknown.par:12: unknown name q3}
-        4 repeated    {model_repeated.par:9: a1 repeated, first given on line 4}
-        5 extra_word  {model_extra_word.par:13: expected a name and a value, found 3 words}
-        6 overflow    {model_overflow.par:14: value of fb_hz is not a finite number: "9e999"}
-        7 negative    {model_negative.par:17: fi_hz = -400, must be above zero}
-        8 nan         {model_nan.par:7: value of q1 is not a number: "nan"}
+        1  garbled       {model_garbled.par:6: value of fp1_hz is not a number: "3.6e9GHz"}
+        2  missing       {model_missing.par:19: end of file without q2}
+        3  unknown       {model_unknown.par:12: unknown name q3}
+        4  repeated      {model_repeated.par:9: a1 repeated, first given on line 4}
+        5  extra_word    {model_extra_word.par:13: expected a name and a value, found 3 words}
+        6  overflow      {model_overflow.par:14: value of fb_hz is not a finite number: "9e999"}
+        7  negative      {model_negative.par:17: fi_hz = -400, must be above zero}
+        8  nan           {model_nan.par:7: value of q1 is not a number: "nan"}
+        9  missing_wake  {model_missing_wake.par:19: end of file without wake_s}
+        10 missing_vpd   {model_missing_vpd.par:19: end of file without vpd_v}
+        11 negative_wake {model_negative_wake.par:20: wake_s = -1e-09, must be at least zero}
     } {
         test parameters-1.$number-$simulator "$name parameter file stops the model" {
             lassign [check $simulator $name step_buffer] status output
@@ -307,10 +330,11 @@ foreach simulator {icarus verilator} {
 
     # EXPECTATION FILE ERRORS
     foreach {number name message} {
-        1 garbled     {model_garbled.expect:1: expected a name and a value, found 3 words}
-        2 incomplete  {model_incomplete.expect:3: end of file without gain_tolerance_db}
-        3 unknown     {model_unknown.expect:1: unknown name gain_frequency_hz}
-        4 empty       {model_empty.expect: no check and no run_ns}
+        1  garbled       {model_garbled.expect:1: expected a name and a value, found 3 words}
+        2  incomplete    {model_incomplete.expect:3: end of file without gain_tolerance_db}
+        3  unknown       {model_unknown.expect:1: unknown name gain_frequency_hz}
+        4  empty         {model_empty.expect: no check and no run_ns}
+        5  negative_wake {model_negative_wake.expect: expect_wake_ps must not be below zero}
     } {
         test expectations-1.$number-$simulator "$name expectation file stops the bench" {
             lassign [check $simulator typical $name] status output
@@ -324,12 +348,20 @@ foreach simulator {icarus verilator} {
     } {1 1}
 }
 
-# UNKNOWN GAIN MODE
-# Verilator has two states only, so an unknown gsel is seen in Icarus alone.
+# UNKNOWN GAIN MODE AND POWER-DOWN
+# Verilator has two states only, so an unknown gsel or pd is seen in Icarus alone.
 test gsel-1.1 {gsel unknown at 1 ns stops the model} {
     lassign [check icarus typical unknown_gsel 1.0 typical_low] status output
     list $status [string match {*oveline: gsel is x at 1000 ps*} $output]
 } {1 1}
+test pd-1.1 {pd unknown at 1 ns stops the model} {
+    lassign [check icarus typical unknown_pd] status output
+    list $status [regexp -line {^check } $output] [string match {*oveline: pd is x at 1000 ps*} $output]
+} {1 0 1}
+test pd-1.2 {pd floating at 1 ns stops the model} {
+    lassign [check icarus typical floating_pd] status output
+    list $status [regexp -line {^check } $output] [string match {*oveline: pd is z at 1000 ps*} $output]
+} {1 0 1}
 
 # TONE BENCH
 test tones-1.1 {small-signal gain at 0.1 to 5 GHz within 0.1% of the chain's magnitude} {

@@ -59,6 +59,14 @@ proc transfer {function span step} {
 set stage_a [dict create gain 2.4 fz_hz 2.9e9 fp_hz 3.2e9 q 0.75]
 set stage_b [dict create gain 2.2 fz_hz 7.0e9 fp_hz 6.3e9 q 0.35]
 set buffer [dict create gain 0.97 fp_hz 3.3e9]
+set wake [dict create vpd_v 1.41 wake_s 3.2e-6]
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
 
 # SECTION FITS
 test modelfit-1.1 {a peaked stage with known zero and poles is fitted back within 0.2%} -body {
@@ -216,20 +224,73 @@ test modelfit-4.7 {a nan in a run file fails} -body {
 
 # PARAMETER FILE
 test modelfit-5.1 {stage 1 and stage 2 land in their own slots of the parameter file} -body {
-    set parameters [modelfit::parameters $stage_a $stage_b $buffer 0.9 -0.34 252.0 198.0 0.71]
+    set parameters [modelfit::parameters $stage_a $stage_b $buffer 0.9 -0.34 252.0 198.0 0.71 $wake]
     set path [file join $scratch stages.par]
     modelfit::write_parameters $path tt $parameters
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_file $path]
     list [regexp -line {^fp1_hz\s+3\.2e\+09$} $text] [regexp -line {^fp2_hz\s+6\.3e\+09$} $text] \
         [regexp -line {^q1\s+0\.75$} $text] [regexp -line {^a2\s+2\.2$} $text] \
-        [regexp -line {^ga\s+-0\.34$} $text] [regexp -line {^fb_hz\s+3\.3e\+09$} $text]
-} -result {1 1 1 1 1 1}
+        [regexp -line {^ga\s+-0\.34$} $text] [regexp -line {^fb_hz\s+3\.3e\+09$} $text] \
+        [regexp -line {^vpd_v\s+1\.41$} $text] [regexp -line {^wake_s\s+3\.2e-06$} $text]
+} -result {1 1 1 1 1 1 1 1}
 
 test modelfit-5.2 {a parameter file is refused when a value is missing} -body {
     modelfit::write_parameters [file join $scratch short.par] tt [dict create vos_v 0.0 a1 2.4]
 } -returnCodes error -match glob -result {*no value for fz1_hz*}
+
+test modelfit-5.3 {the parameter file holds the model's names in the model's order, one a line} -body {
+    set parameters [modelfit::parameters $stage_a $stage_b $buffer 0.9 -0.34 252.0 198.0 0.71 $wake]
+    set path [file join $scratch order.par]
+    modelfit::write_parameters $path tt $parameters
+    set written {}
+    foreach line [lrange [split [string trim [read_file $path]] \n] 1 end] {
+        if {![regexp {^(\w+) +(\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "not a parameter line: $line"
+        }
+        lappend written $name
+    }
+    if {![regexp {string names\[COUNT\] = '\{([^\}]*)\}} [read_file [file join $root model oveline.sv]] \
+              -> list]} {
+        error "no names list in model/oveline.sv"
+    }
+    set model [regexp -all -inline {[a-z0-9_]+} $list]
+    list [expr {$written eq $model}] [lrange $written end-1 end]
+} -result {1 {vpd_v wake_s}}
+
+test modelfit-5.4 {a parameter file is refused without the wake-up time} -body {
+    set parameters [modelfit::parameters $stage_a $stage_b $buffer 0.9 -0.34 252.0 198.0 0.71 $wake]
+    modelfit::write_parameters [file join $scratch no_wake.par] tt [dict remove $parameters wake_s]
+} -returnCodes error -match glob -result {*no value for wake_s*}
+
+# WAKE BENCH
+test modelfit-6.1 {a log's figures are read from echo and measure lines alike, other lines skipped} -body {
+    set figures [modelfit::log_figures [read_file [file join $cases modelfit_wake_log.txt]]]
+    list [dict get $figures wake_us] [dict get $figures vout_pd_v] [dict get $figures ota_hold_mv] \
+        [dict size $figures]
+} -result {3.215 1.412380e+00 -0.21 9}
+
+test modelfit-6.2 {the wake bench's figures give vpd_v in volts and wake_s in seconds} -body {
+    set parameters [modelfit::wake [modelfit::log_figures \
+        [read_file [file join $cases modelfit_wake_log.txt]]]]
+    list [lsort [dict keys $parameters]] [dict get $parameters vpd_v] \
+        [expr {abs([dict get $parameters wake_s] - 3.215e-6) < 1e-18}]
+} -result {{vpd_v wake_s} 1.41238 1}
+
+test modelfit-6.3 {a wake-up of zero is taken} -body {
+    modelfit::wake [dict create wake_us 0 vout_pd_v 1.4]
+} -result {vpd_v 1.4 wake_s 0.0}
+
+foreach {number figures message} {
+    1 {vout_pd_v 1.4}               {modelfit: the wake bench printed no wake_us}
+    2 {wake_us 3.2}                 {modelfit: the wake bench printed no vout_pd_v}
+    3 {wake_us nan vout_pd_v 1.4}   {modelfit: the wake bench's wake_us is not a number: "nan"}
+    4 {wake_us 3.2 vout_pd_v 1.4V}  {modelfit: the wake bench's vout_pd_v is not a number: "1.4V"}
+    5 {wake_us -0.5 vout_pd_v 1.4}  {modelfit: the wake bench's wake_us = -0.5, must be at least zero}
+} {
+    test modelfit-7.$number "wake bench figures refused: $message" -body {
+        modelfit::wake $figures
+    } -returnCodes error -result $message
+}
 
 file delete -force $scratch
 cleanupTests

@@ -1,11 +1,13 @@
 * Oveline model fit: compression of the forward path at DC, offset loop held at its balance
 .include ../../spice/coil.spice
 .param gsel=1
+.param pd=0
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vgsel gsel 0 {gsel*vdd}
-xbias vdd 0 vbn vbp vref bias_cgm
+vpd pd 0 {pd*vdd}
+xbias vdd 0 vbn vbp vref pd bias_cgm
 
 * SOURCE
 vcm cm 0 1.2
@@ -25,7 +27,7 @@ xaux 0 vref vref o1p o1n vbn offset_aux
 xs2 vdd 0 o1p o1n o2p o2n l2p l2n vbn gsel gain_stage
 xl2p vdd l2p coil l={l_stage2}
 xl2n vdd l2n coil l={l_stage2}
-xbuf vdd 0 o2p o2n outp outn vbn out_buffer
+xbuf vdd 0 o2p o2n outp outn vbn pd out_buffer
 
 .control
 * Low gain compresses at about twice the input of high gain, so the sweep runs to 0.5 V.

@@ -3,11 +3,13 @@
 .include ../../spice/coil.spice
 .param out_cm=0.71
 .param gsel=1
+.param pd=0
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vgsel gsel 0 {gsel*vdd}
-xbias vdd 0 vbn vbp vref bias_cgm
+vpd pd 0 {pd*vdd}
+xbias vdd 0 vbn vbp vref pd bias_cgm
 
 * SENSE DRIVE
 vcm cm 0 {out_cm}
@@ -16,7 +18,7 @@ esp outp cm sd 0 0.5
 esn outn cm sd 0 -0.5
 
 * INTEGRATOR AND AUX PAIR
-xint vdd 0 outp outn ctl vbp offset_integrator
+xint vdd 0 outp outn ctl vbp pd offset_integrator
 cwc ctl 0 {c_loop}
 rg4c ctl g4c {r_aux}
 rg4r vref g4r {r_aux}

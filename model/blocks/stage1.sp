@@ -1,11 +1,13 @@
 * Oveline model fit: stage 1 from the 100 ohm source, loaded by stage 2, the buffer and the aux pair
 .include ../../spice/coil.spice
 .param gsel=1
+.param pd=0
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vgsel gsel 0 {gsel*vdd}
-xbias vdd 0 vbn vbp vref bias_cgm
+vpd pd 0 {pd*vdd}
+xbias vdd 0 vbn vbp vref pd bias_cgm
 
 * SOURCE
 vcm cm 0 1.2
@@ -44,7 +46,7 @@ cw2p o2p 0 {c_stage}
 cw2n o2n 0 {c_stage}
 rg3p o2p g3p {r_follower}
 rg3n o2n g3n {r_follower}
-xbuf vdd 0 g3p g3n outp outn vbn out_buffer
+xbuf vdd 0 g3p g3n outp outn vbn pd out_buffer
 cop outp 0 {150f + c_pin}
 con outn 0 {150f + c_pin}
 

@@ -2,11 +2,13 @@
 .include ../../spice/coil.spice
 .param o1_cm=1.44
 .param gsel=1
+.param pd=0
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vgsel gsel 0 {gsel*vdd}
-xbias vdd 0 vbn vbp vref bias_cgm
+vpd pd 0 {pd*vdd}
+xbias vdd 0 vbn vbp vref pd bias_cgm
 
 * DRIVE
 vcm cm 0 {o1_cm}
@@ -28,7 +30,7 @@ cw2n o2n 0 {c_stage}
 * LOAD
 rg3p o2p g3p {r_follower}
 rg3n o2n g3n {r_follower}
-xbuf vdd 0 g3p g3n outp outn vbn out_buffer
+xbuf vdd 0 g3p g3n outp outn vbn pd out_buffer
 cop outp 0 {150f + c_pin}
 con outn 0 {150f + c_pin}
 

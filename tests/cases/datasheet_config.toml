@@ -9,6 +9,10 @@ name = "ac"
 deck = "benches/ac.sp"
 
 [[bench]]
+name = "power"
+deck = "benches/power.sp"
+
+[[bench]]
 name = "model"
 command = "tclsh model/fit.tcl"
 cell = "gain_stage"
@@ -19,3 +23,11 @@ figure = "ac.tail1_margin_v"
 min = 0.05
 unit = "V"
 about = "Stage-1 tail Vds over its Vdsat"
+
+[[spec]]
+name = "pd_current"
+figure = "power.supply_ua"
+max = 5
+unit = "uA"
+at = {pd = 1}
+about = "Current in power-down"

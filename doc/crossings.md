@@ -17,6 +17,12 @@ The figures below come from `make crossings` (benches ac, thd, pam4, startup and
 high; ac, thd, pam4 and loop at gsel low) on this tree, with both gain stages extracted from
 their layout and the other cells from their schematics.
 
+These figures were made before power-down was added and have not been rerun since. Power-down
+added devices to the bias, the buffer and the offset integrator. Between the release runs before
+and after it, at the locked corners, gain moved by up to 0.07 dB, bandwidth by up to 0.06 GHz and
+delay variation by up to 0.31 points, while THD moved by up to 3.3 dB (ff_cold, better) and RLM
+by up to 0.012 (tt, worse), so the crossings' THD and RLM figures here are the least current.
+
 | figure | limit or rule | ff_cold_highr high / low | ff_hot_lowv high / low | ss_cold_lowr high / low |
 |---|---|---|---|---|
 | gain, dB | 12.5 to 15.5 / 6.5 to 9.5 | 14.58 / 8.24 | 13.98 / 7.67 | 13.44 / 7.20 |
@@ -159,3 +165,29 @@ whose gsel source drives nothing, so that only the pull-ups hold the pin, gave t
 as gsel high at the five corners (gain 13.44 to 14.60 dB, bandwidth 1.73 to 2.95 GHz, delay
 variation 1.37 to 6.44%), from `signoff sim` with that deck on this tree's stages, extracted,
 and the other cells from their schematics. The deck is a scratch copy and is not kept.
+
+## Power-down
+
+`make crossings-pd` runs the power bench with pd high and the three cases of the wake bench
+at the three crossings and at ff, 100 C and 1.98 V (ff_hot_highv), the corner of the most
+leakage, with both gain stages extracted and the other cells from their schematics, on this
+tree.
+
+| figure | limit of the row | ff_cold_highr | ff_hot_lowv | ss_cold_lowr | ff_hot_highv |
+|---|---|---|---|---|---|
+| supply current in power-down, uA | at most 5 | 0.0033 | 2.48 | 0.00045 | 5.23 |
+| wake-up after 20 us of power-down, us | at most 5 | 0.68 | 0.70 | 0.78 | 0.61 |
+| wake-up with ota from 0 V, us | at most 50 | 29.6 | 24.6 | 12.6 | 22.7 |
+| wake-up with ota from vdd, us | at most 50 | 37.5 | 15.6 | 22.9 | 18.2 |
+| outputs in power-down, mV | | 0.00 | 3.2 | 0.06 | 6.1 |
+
+The power-down current misses its 5 uA at ff_hot_highv by 0.23 uA. It is leakage: with the
+buffer's drain switch at 120 um it was 9.55 uA there, so that switch alone leaks about 4 uA
+per 60 um at that corner, and the rest comes from the other off devices. A high-threshold
+drain switch or a longer one would cut it; neither has been tried. The row is specified at the
+locked corners, where it is at most 0.074 uA, and this figure stands in `signoff/pending`.
+
+The first runs at ff_hot_highv found the end of the boost kicking the held node (53 us of
+wake-up in the short case), which was fixed before these figures were made
+(`doc/failures.md`).
+

@@ -262,3 +262,88 @@ the ngspice runs of the earlier cut, made in scratch folders that are not kept.
 - **Fix:** the bench keeps its earlier starting drive, whose runs are clean at every corner
   of the sign-off. The time it costs (a third transient in the low setting) is recorded in the
   CI time.
+
+## Power-down: outputs near vdd stopped every transient
+
+- **Seen:** with the first power-down cut, the outputs rose toward vdd in power-down through
+  the sense network's pull-ups (about 1 Mohm). Every transient in power-down (the power bench
+  at pd = 1 and the wake bench) then stopped with "Timestep too small" within tens of ns,
+  at every corner, naming vpd#branch or a device's internal drain.
+- **Cause:** the buffer's two pw2dn junctions (p-well on the output, deep n-well on vdd).
+  A scratch deck with the junction alone, from a node held by 1 Mohm, stops the same way once
+  its reverse bias falls below about 0.4 V, and runs clean with the model's series resistance
+  (rs) removed in a copy. No ngspice option tried (gmin, rshunt, method, abstol, chgtol,
+  reltol, vntol, itl4, trtol, xmu) helped. The kit's model is not edited.
+- **Fix:** in power-down the followers' drains are opened and the outputs pulled to vss, and
+  the sense network's pull-ups are cut, so each junction keeps the full supply across it.
+  The outputs' level in power-down is then about 0 V, which the datasheet states.
+
+## Power-down: the outputs rose at release at ss_hot
+
+- **Seen:** the long wake case at ss_hot stopped the same way 236 ns after release. The
+  outputs climbed from 0 V to 0.75 V in 230 ns while the drains were still open.
+- **Cause:** the pull-ups of the sense network return with pdi, before the bias, and lifted
+  both outputs (0.8 uA a side into 150 fF) toward vdd while the followers waited for vbn.
+- **Fix:** the output pull-downs take the drain gate gd, so they hold the outputs low until the
+  drains close.
+
+## Power-down: a keeper on pd lost the operating point at the slow corners
+
+- **Seen:** with a 0.42/20 um nfet keeper from pd to vss (gate on pdn), the operating point
+  of the whole amplifier failed at ss_cold, ss_hot and ss_hot_lowr (gmin and source stepping
+  both failed) with pd held at 0 V by the bench. Removing any other power-down device alone
+  did not help; removing the keeper did.
+- **Cause:** not found. The keeper sits with no voltage across it when pd is driven.
+- **Fix:** the keeper is removed and pd has no pull. The datasheet says that pd must be
+  driven.
+
+## Power-down: the timers ran three times fast
+
+- **Seen:** at ss_cold the long wake case from ota at vdd took 63.6 us. The boost ended about
+  10 us after release, against the 36 us designed, and the switch closed at 3 us.
+- **Cause:** the timers' 1/1 um copies of M17 (20/1 um) carried about 95 nA, not the twentieth
+  (26 nA) that W/L gives, because a narrow pfet has a smaller threshold.
+- **Fix:** the switch timer's MIM is 18 x 18 um, and the boost timer runs on a 1/4 um copy
+  into 30 x 30 um, which hold the switch about 5 us and the boost about 50 us at ss_cold.
+
+## Power-down: the switch was nearly off at mid-rail at ss_cold
+
+- **Seen:** with a minimum transmission gate (0.42/0.15 um each half) the OTA's output sat
+  0.28 V below ota while it slewed through 0.9 V at ss_cold.
+- **Cause:** at 1.62 V and -40 C both halves have a threshold near 0.8 V plus body effect,
+  so near mid-rail neither conducts well.
+- **Fix:** both halves are 2 um wide. The injection grows to about 2.5 fC, 0.2 mV on C3.
+
+## Power-down: a boost of three tails and two mirrors kicked the held node
+
+- **Seen:** with the second tail three times M18 and the second mirror equal to the first,
+  wake_us at tt rose from 0.69 us to 48.8 us: the output difference left its 5 mV band when
+  the boost ended, 48 us after release.
+- **Cause:** the mirror's current density doubled during the boost, so its gate (about
+  2 pF) fell when the boost ended and drew its charge from ota (entry 49 of the design
+  review).
+- **Fix:** the second tail equals M18, so tail and mirror double together and the density
+  holds. At ss_cold the tail gains only about 1.4 times, and the long case there takes
+  about 42 us.
+
+## Wake bench: the long cases settled in power-down
+
+- **Seen:** the first runs of the long cases gave wake_us of 80 us (the whole window) and a
+  settled bias of 0.4 pA.
+- **Cause:** the bench's operating point for the settled values used the source's DC value,
+  which the long cases set high, so the "settled" state was the powered-down one.
+- **Fix:** the bench holds pd low for its settling operating points; the reset before the
+  transient restores the source.
+
+## Power-down: the end of the boost kicked the held node at ff, 100 C, 1.98 V
+
+- **Seen:** outside CI, at ff, 100 C and 1.98 V (`make crossings-pd`), the short wake case
+  took 53 us: ota stepped up by 8 to 11 mV when the boost ended, 52 us after release, and
+  the output difference left its band. The long case from vdd took 52 us.
+- **Cause:** two overlaps. The second mirror's pass switch and its pull-down switched on one
+  edge, so for a moment the pull-down drew mir down through the pass switch (0.73 to 0.56 V);
+  its recharge came from ota. And with the tail switch on MBT's source, the charge left on
+  that node ran on into the tail after the boost had ended.
+- **Fix:** the pull-down and the tail switch take a later edge (boostd, one inverter after
+  boost), so the pass switch opens first, and the tail switch moved to MBT's drain. The short
+  case there then took 0.62 us and the long case 18 us.

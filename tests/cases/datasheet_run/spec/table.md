@@ -8,3 +8,4 @@
 | -3 dB bandwidth of the model against the transistors | at most 10 |  | % |  |  |  | not measured |
 | Input-referred noise, 1 MHz to 1.2 GHz | at most 300 | 150 | uVrms | tt | 125 | 150 | met on the schematic (stretch) |
 | Stage-1 tail Vds over its Vdsat | at least 0.05 | 0.2 | V | ff_cold | 0.2 | 0.3 | met on the schematic |
+| Current in power-down | at most 5 | 0.07 | uA | ss_cold pd=1.0 | 0.01 | 0.07 | met on the schematic |
