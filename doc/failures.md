@@ -347,3 +347,20 @@ the ngspice runs of the earlier cut, made in scratch folders that are not kept.
 - **Fix:** the pull-down and the tail switch take a later edge (boostd, one inverter after
   boost), so the pass switch opens first, and the tail switch moved to MBT's drain. The short
   case there then took 0.62 us and the long case 18 us.
+
+## CI over 30 minutes after power-down
+
+- **Seen:** `.ci/run` on a clean clone with an empty HOME took 35 min 18 s on 8 cores, against
+  the 30 minutes it is held to (the oveline run's spec rows 1472 s, its faults about 520 s).
+- **Cause:** three parts. The wake bench's short case at ss_hot ran 493 s instead of about
+  30 s: in the settled state before pd rises, ngspice fell into a fixed three-step cycle of
+  25 to 100 ps steps (the same three values of the output common mode, 0.5 mV apart, over and
+  over) until pd moved the circuit, and this run ended the spec phase. The PAM4 transients
+  run longer than before power-down (ff_cold 895 s against 634 s for the earlier cells in a
+  lighter run), because the buffer's drain switch adds Newton iterations on the pw2dn
+  junctions (a 10 ns PAM4 run takes 6.5 s without the two junctions and 25 to 42 s with
+  them). And the model bench, which a planted fault reruns at every corner, now also runs the
+  wake bench.
+- **Fix:** not made. The settled stretch before pd rises could be shortened, and a stiffer
+  model of the junctions or a decoupled drain node could be tried; each changes the figures of
+  the release run, so it waits for the next release.
