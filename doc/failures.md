@@ -357,7 +357,7 @@ the ngspice runs of the earlier cut, made in scratch folders that are not kept.
   25 to 100 ps steps (the same three values of the output common mode, 0.5 mV apart, over and
   over) until pd moved the circuit, and this run ended the spec phase. The PAM4 transients
   run longer than before power-down (the PAM4 bench at ff_cold in both settings took 857 s
-  against 634 s for the cells before power-down, the two run side by side), because the buffer's drain switch adds Newton iterations on the pw2dn
+  against 634 s for the cells before power-down, each measured beside one other PAM4 run), because the buffer's drain switch adds Newton iterations on the pw2dn
   junctions (a 10 ns PAM4 run takes 6.5 s without the two junctions and 25 to 42 s with
   them). And the model bench, which a planted fault reruns at every corner, now also runs the
   wake bench.
