@@ -284,7 +284,7 @@ C {devices/lab_pin.sym} 1240 840 0 0 {name=l179 lab=close}
 C {devices/lab_pin.sym} 1200 870 0 0 {name=l180 lab=t1b}
 C {devices/lab_pin.sym} 1240 900 0 0 {name=l181 lab=vss}
 C {devices/lab_pin.sym} 1240 870 0 1 {name=l182 lab=vss}
-T {close = NOR(pdi, t1b)} 880 920 0 0 0.15 0.15 {}
+T {close = NOR(pdi, t1b); MC1 gives closeb for the switch's pfet half} 880 920 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1420 770 0 0 {name=MC1P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 740 0 0 {name=l183 lab=vdd}
 C {devices/lab_pin.sym} 1400 770 0 0 {name=l184 lab=close}

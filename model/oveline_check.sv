@@ -233,15 +233,20 @@ module oveline_check;
     $display("check %s %s %.6g %.6g", name, pass ? "PASS" : "FAIL", measured, expected);
   endtask
 
+  // Mean of count recorded points from first
+  function automatic real mean(int first, int count);
+    real sum;
+    sum = 0.0;
+    for (int n = first; n < first + count; n++)
+      sum += response[n];
+    return sum/count;
+  endfunction
+
   // CHECKS
   task automatic check_offset();
-    real sum;
     hold(0.0, 1000.0*value_of("offset_settle_ns") - 1000.0, 0);
     hold(0.0, 1000.0, 1);
-    sum = 0.0;
-    foreach (response[n])
-      sum += response[n];
-    report("offset", sum/response.size(), value_of("expect_offset_v"),
+    report("offset", mean(0, response.size()), value_of("expect_offset_v"),
            value_of("offset_tolerance_v"));
   endtask
 
@@ -339,14 +344,6 @@ module oveline_check;
         worst = absolute(outn_response[n] - level);
     end
     return worst;
-  endfunction
-
-  function automatic real mean(int first, int count);
-    real sum;
-    sum = 0.0;
-    for (int n = first; n < first + count; n++)
-      sum += response[n];
-    return sum/count;
   endfunction
 
   // The input stays at zero, so the output before pd rises and after the wake-up is the
