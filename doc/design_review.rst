@@ -456,4 +456,11 @@ otherwise. Rows marked open stand in ``signoff/pending``.
        doc/crossings.md.
      - Met at the five corners. At ff, 100 C, 1.98 V the current is 5.23 uA, over the row's
        5 uA, and stands in signoff/pending.
+   * - 56
+     - Outside CI, wake_long_us fails at ss_cold with inp above inn, the sign the wake bench
+       does not drive, and gd_var_low fails off the five corners.
+     - Serious
+     - None yet; the documents state both.
+     - signoff/pending.
+     - Open.
 

@@ -6,8 +6,9 @@ delay that stays flat to 1 GHz, so the four PAM4 levels keep their spacing and t
 open. It is built on SKY130 at 1.8 V (1.62 to 1.98 V) for -40 to 100 C, and draws about
 13.5 mW. A static pin, `gsel`, steps the gain down by 6 dB to about 8 dB for a second, half-rate
 link whose TIA delivers twice the swing, so 160 mVppd in still gives 400 mVppd out. A second
-static pin, `pd`, powers the IP down to under a microamp and wakes it within about a
-microsecond, with the offset loop's correction kept.
+static pin, `pd`, powers the IP down to under a microamp at the sign-off corners (5.23 uA at
+ff, 100 C and 1.98 V) and wakes it within about a microsecond, with the offset loop's
+correction kept.
 
 Two identical nfet_01v8 pairs carry the gain. Each has split tails with res_high_po
 degeneration between its sources, made of the same units as its loads, so the gain rests on a
@@ -136,20 +137,23 @@ high hold it through the supply ramp and release it 1 us after, on the bias cell
 
 The plan aimed past the rows at a wake-up within 2 us and a power-down current within 1 uA at
 tt, and both are met. In power-down both outputs sit within 0.1 mV of vss at every corner
-(vout_pd_v of the wake bench, same run). The long wake-up comes closest to its row at ss_cold
-from vdd, where the boosted tail gains only about 1.4 times.
+(vout_pd_v of the wake bench, same run). The wake-up rows use inp 10 mV below inn. With inp
+10 mV above inn and ota from vdd the wake-up at ss_cold fails the 50 us row.
 
-`signoff/pending` holds no row of either configuration. It lists two figures of the project's
-own outside CI: crossing_gd_var_low, the low setting's delay variation at the crossing
-ff_cold_highr, above 10%, and crossing_pd_current, the power-down current at ff, 100 C and
-1.98 V, 5.23 uA against 5 uA (`make crossings-pd`). The crossings (fast and cold with high R, fast and hot at 1.62 V,
-slow and cold with low R, in both settings), the mixed R and C corners, the 30 mismatch samples
-at ss_cold, ss_hot_lowr and ff_cold, the wire-load sensitivity and the gate-resistance
-estimates were run outside CI and are recorded in `doc/crossings.md`, failures included: the
-low setting misses 10% of delay variation at the crossing ff_cold_highr and with 20 fF more
-wire load than estimated. The long PAM4 record and the THD sweep against swing and frequency
-run on the model and are recorded in `doc/long_records.md` (gsel high, before the gain step;
-not rerun).
+`signoff/pending` holds no row of either configuration. It lists three cases of the
+project's own that CI does not run: crossing_gd_var_low, the low setting's delay variation
+away from the five sign-off corners, above 10%; crossing_pd_current, the power-down current at
+ff, 100 C and 1.98 V, 5.23 uA against 5 uA (`make crossings-pd`); and wake_long_inp_above_inn,
+the long wake-up at ss_cold with inp 10 mV above inn, over 50 us. The crossings (fast and cold
+with high R, fast and hot at 1.62 V, slow and cold with low R, in both settings), the mixed R
+and C corners, the 30 mismatch samples at ss_cold, ss_hot_lowr and ff_cold, the wire-load
+sensitivity and the gate-resistance estimates were run outside CI and are recorded in
+`doc/crossings.md`, failures included: the low setting holds 10% of delay variation at the
+five sign-off corners only. It fails at ff_cold_highr, with 20 fF more wire load than
+estimated, with high R on typical or fast transistors, with typical R on fast transistors at
+1.8 V and above, and at ss, 1.98 V, -40 C. The long PAM4 record and the THD sweep against
+swing and frequency run on the model and are recorded in `doc/long_records.md` (gsel high,
+before the gain step; not rerun).
 
 ![Gain and group delay at tt](doc/ac_tt.png)
 

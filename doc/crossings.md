@@ -50,11 +50,13 @@ ff_cold_highr is 18.9%, against the 10% of row gd_var_low, and it is listed in
 `signoff/pending` (key crossing_gd_var_low). There the sources' junctions are at their fast,
 small corner while the compensation's MOS capacitor follows the oxide, which hardly moves, so
 the compensation's lag outweighs the degeneration's lead and the delay falls over the band;
-high R also raises m. A compensation that follows the junctions' corner would hold it, but it
-needs a switch that passes the outputs' DC level (1.1 to 1.65 V). One scratch run with a pfet
-in place of the compensation's unit, the capacitor behind it, cut the high setting's residual
-but left its delay variation at 9 to 12% over the corners, and was not pursued. Every other
-row holds at gsel low. The start-up figures are those of the 1 us ramp.
+high R also raises m. Row gd_var_low is met at the five sign-off corners only. It fails with
+high R on typical or fast transistors, with typical R on fast transistors at 1.8 V and above,
+and at ss, 1.98 V, -40 C. A compensation that follows the junctions' corner would hold it,
+but it needs a switch that passes the outputs' DC level (1.1 to 1.65 V). One scratch run with
+a pfet in place of the compensation's unit, the capacitor behind it, cut the high setting's
+residual but left its delay variation at 9 to 12% over the corners, and was not pursued. Every
+other row holds at gsel low. The start-up figures are those of the 1 us ramp.
 
 ## Mixed R and C corners
 
