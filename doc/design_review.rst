@@ -461,6 +461,6 @@ otherwise. Rows marked open stand in ``signoff/pending``.
        does not drive, and gd_var_low fails off the five corners.
      - Serious
      - None yet; the documents state both.
-     - signoff/pending.
+     - No bench yet; signoff/pending lists both.
      - Open.
 
